@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The static phase to remove is t_rst times dI/I. With a 140 to 180 ps reset at slow_hot and 40% pump mismatch it reaches 56 to 72 ps, against an EPD range of 30 ps.
      - blocks ``duty`` at slow and slow_hot, 1.6 GHz
      - The reset of ``dn`` is adjustable over at least 70 ps each way, and the line is shaped so that each lock point keeps ``vctrl`` at least 0.25 V from either rail.
-     - ``duty`` rows; the ``detector`` and ``pump`` block testbenches at both ends of the range
+     - ``duty`` rows; the ``pump`` block testbench at both ends of the range (the detector's block testbench is still to be written)
    * - 7
      - A first-order main loop approaches lock from the early side without overshoot. If the EPD waits for a first sign change, pump mismatch can hold ``fb`` early for ever and the EPD is never armed.
      - blocks ``duty`` at both frequencies
      - The EPD is armed the first time ``up`` and ``dn`` overlap within a window of about 80 ps, which is wider than any offset the pump can leave.
-     - ``duty`` rows at 0.4 and 1.6 GHz; arming shown by the ``detector`` block testbench
+     - ``duty`` rows at 0.4 and 1.6 GHz; arming is not yet shown in a testbench of its own
    * - 8
      - With a 1 ps EPD step and k = 0.05 the EPD winds up by 23 ps before the phase error crosses zero after a period step, and the error overshoots by 25%.
      - risks ``stability``
@@ -81,4 +81,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - At slow_hot and 1.6 GHz with k = 0.08 and a 37 ps pump offset, coarse 4 ps EPD steps run the wrong way until the error reverses, and fine steps then need about 158 cycles, so lock comes near cycle 172.
      - risks ``lock`` and ``duty``
      - The EPD step halves at each reversal of the arbiter, 4, 2, 1 and then 0.5 ps.
-     - ``detector`` block testbench (step sequence); the lock time with the worst pump offset of either sign is still to be run (listed as pending)
+     - the step sequence and the lock time with the worst pump offset of either sign are still to be run (listed as pending)
