@@ -16,7 +16,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block testbenches at typ, outside sign-off
-blocks: $(BLOCK_DIR)/pump.log $(BLOCK_DIR)/halves.log
+blocks: $(BLOCK_DIR)/pump.log $(BLOCK_DIR)/detector.log $(BLOCK_DIR)/halves.log
 
 $(BLOCK_DIR)/%.log: benches/%.sp cells/*.sp
 	mkdir -p $(BLOCK_DIR)/$*
