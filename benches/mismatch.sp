@@ -7,7 +7,7 @@
 .include ../cells/charge_pump.sp
 .include ../cells/out_driver.sp
 .param vdd=1.2 fin=1.6e9
-.param tp={1/fin} edge=50p vtrim=0.6
+.param tp={1/fin} edge=50p
 
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {0.3*tp} 0 {0.3*tp + edge} {vdd})
@@ -20,7 +20,7 @@ xpg ckin en en done q launch ref fb vdd 0 pulse_gen
 xdl launch vctrl vbn done vdd 0 delay_line
 xod q ckout vdd 0 out_driver
 xcp 0 vdd 0 vdd en ibias vbn vbp nc vdd 0 charge_pump
-vc vctrl 0 {vtrim}
+vc vctrl 0 0.6
 cload ckout 0 50f
 xnext ckout next vdd 0 sg13g2_inv_1
 cref ref 0 5f
@@ -38,8 +38,7 @@ let ok = 0
 * bisection on the offset of the seventh fb from the ref it pairs with
 while n < 14
   let mid = (lo + hi)/2
-  alterparam vtrim = $&mid
-  reset
+  alter vc $&mid
   tran 2p 9.5n 0 20p
   let vh = v(vdd)[0]/2
   meas tran tref when v(ref)=$&vh rise=7
