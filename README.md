@@ -24,7 +24,8 @@ The loop does not lock yet. The figures below come from the schematic, in one ha
 |---|---|---|---|
 | `duty_typ`, 1.6 GHz, 25% input | 48.5 to 51.5% | 49.7% mean, with 930 ps cycle-to-cycle jitter, not locked | schematic, hand run at typ |
 | `lock`, 1.6 GHz | 150 cycles | no lock (1e6) | schematic, hand run at typ |
-| `power`, 1.6 GHz | 2.5 mW | 1.55 mW, unlocked | schematic, hand run at typ |
+| `power`, 1.6 GHz | 2.5 mW | 1.17 mW, with the loop not locked | schematic, CI run of commit 2b4d046 |
+| `duty_typ`, both frequencies | 48.5 to 51.5% | closest 48.4%, worst segment not measured (1e6) | schematic, CI run of commit 2b4d046 |
 
 Block figures at typ, from the block testbenches run by hand: the charge pump's up/down current mismatch is 4 to 16% for `vctrl` from 0.25 V to 0.8 V (`benches/pump.sp`), and the open-loop half paths put the lock point near `vctrl` = 0.7 V at 1.6 GHz with a launch skew of 1.3 ps at `vctrl` = vdd and -4.6 ps at 0.7 V (`benches/halves.sp`).
 
