@@ -38,7 +38,7 @@ The sign-off run, which is the main job, and the tests:
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages in `build/venv`, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
-While designing, one testbench runs at one corner with `make sim BENCH=loop CORNER=typ`, and `make blocks` runs the block testbenches (`pump`, `halves`) at typ.
+While designing, one testbench runs at one corner with `make sim BENCH=loop CORNER=typ`, and `make blocks` runs the block testbenches (`pump`, `detector`, `halves`) at typ.
 
 ## Ports
 
@@ -57,7 +57,7 @@ While designing, one testbench runs at one corner with `make sim BENCH=loop CORN
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 4 minutes for 140 cycles at 1.6 GHz, typ (hand run); the full-length runs are timed by CI |
 | `capture` | whole circuit, 10% then 90% input | not yet timed |
 | `mismatch` | half paths with latch and driver, trimmed on `vctrl` | not yet timed |
-| `pump`, `halves` | block testbenches, outside sign-off | not yet timed |
+| `pump`, `detector`, `halves` | block testbenches, outside sign-off | not yet timed |
 
 ## Layout of the repository
 
