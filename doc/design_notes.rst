@@ -67,7 +67,7 @@ Whole loop does not lock yet
    With all five cells together at typ and 1.6 GHz the loop does not settle: in the last run the mean duty was 49.7% with 930 ps of cycle-to-cycle jitter and no lock within 140 cycles. An earlier combination settled at ``vctrl`` = 0.87 V with a 42% duty and 275 ps wide ``up`` and ``dn`` pulses, which points at the detector's reset path. The cause is not found yet, and the rows stay in ``signoff/pending``.
 
 Detector reset too long
-   The PFD resets each side when a ramp node, started once both sides have fired, is detected. At typ the reset pulse is 253 ps and the two widths differ by only 60 ps for a 100 ps input offset (``benches/detector.sp``, typ). With gates of 26 ps at typ and 44 ps at slow_hot and an NMOS threshold near 0.5 V, three gates plus the ramp leave no room for 150 ps at slow_hot with 70 ps of shift each way. The detector needs a faster reset path, and the row stays open.
+   The PFD resets each side when a ramp node, started once both sides have fired, is detected. At typ the reset pulse is 253 ps and the two widths differ by only 60 ps for a 100 ps input offset (``benches/detector.sp`` at typ, run on a later draft of ``pfd_epd`` that is not committed). With gates of 26 ps at typ and 44 ps at slow_hot and an NMOS threshold near 0.5 V, three gates plus the ramp leave no room for 150 ps at slow_hot with 70 ps of shift each way. The detector needs a faster reset path, and the row stays open.
 
 Ramp mirror kick
    Coupling from the ramp's drain onto its PMOS mirror gate collapsed the ramp current. A small MOS capacitor on the gate holds it without the several-nanosecond start-up that a large one gave.
