@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/emendduty.toml
 BENCH ?= loop
 CORNER ?= typ
-BLOCK_DIR := build/blocks
+BLOCKS := halves pump detector
 
 .PHONY: test signoff sim blocks clean
 
@@ -13,17 +13,13 @@ signoff:
 	signoff run $(CONFIG)
 
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-# block testbenches at typ, outside sign-off
-blocks: $(BLOCK_DIR)/pump.log $(BLOCK_DIR)/detector.log $(BLOCK_DIR)/halves.log
-
-$(BLOCK_DIR)/%.log: benches/%.sp cells/*.sp
-	mkdir -p $(BLOCK_DIR)/$*
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BLOCK_DIR)/$*/
-	sed 's#\.\./cells/#$(CURDIR)/cells/#' $< > $(BLOCK_DIR)/$*/$*.sp
-	cd $(BLOCK_DIR)/$* && PDK=ihp-sg13g2 ngspice -b $*.sp > ../$*.log 2>&1
-	grep ' = ' $@
+# block testbenches, outside sign-off, one run folder each
+blocks:
+	for bench in $(BLOCKS); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench-$(CORNER) || exit 1; \
+	done
 
 clean:
 	rm -rf build

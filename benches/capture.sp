@@ -1,20 +1,10 @@
 * emendduty capture from a wide input duty: 10%, then 90%
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../cells/pulse_gen.sp
-.include ../cells/delay_line.sp
-.include ../cells/pfd_epd.sp
-.include ../cells/charge_pump.sp
-.include ../cells/out_driver.sp
-.include ../cells/emendduty.sp
-.param vdd=1.2 fin=1.6e9
 
 * schedule in input cycles, 230 in all
 .param tp={1/fin}
 .param n10=170 n90=60
 .param t90={n10*tp} tend={t90 + n90*tp}
-.param ten={2.3*tp} edge=50p
+.param ten={2.3*tp} edge=40p
 
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten + edge} {vdd})
@@ -25,6 +15,7 @@ vp90 p90 0 pulse(0 1 0 {edge} {edge} {0.90*tp - edge} {tp})
 bsrc src 0 v = {vdd} * (time < t90 ? v(p10) : v(p90))
 rsrc src ckin 200
 
+.include ../cells/emendduty.sp
 xdut ckin en ibias ckout vdd 0 emendduty
 cload ckout 0 50f
 xnext ckout next vdd 0 sg13g2_inv_1

@@ -1,192 +1,388 @@
-pfd_epd block testbench
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../cells/pfd_epd.sp
-.param vdd=1.2
-.param pw=90p tref=700p dl=0 per1=625p t2=20n per2=625p hold=1.2
+pfd_epd block testbench at 1.6 GHz
 
-* supplies, the drivers and bias sit on their own rails
+* supplies, the cell has its own so that its power can be read alone
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbias vbias 0 {vdd}
-ven en 0 pwl(0 0 300p 0 320p {vdd})
 
 * bias as the charge pump makes it
+* vbp stays valid with en low here, so that the held sweep can toggle en
 ib vbias vbn dc 20u
 xbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
-ibp vbp 0 dc 20u
+xbm vbp vbn 0 0 sg13_lv_nmos w=4u l=1u
 xbp vbp vbp vbias vbias sg13_lv_pmos w=4u l=1u
 
-* ref and fb: idle-high sources into kit nand2 gates, about 10 fF of wire
-vr1 rin1 0 pulse({vdd} 0 {tref} 20p 20p {pw} 625p)
-vr2 rin2 0 {vdd}
-vf1 fin1 0 pulse({vdd} 0 {tref+dl} 20p 20p {pw} {per1})
-vf2 fin2 0 pulse({vdd} 0 {t2} 20p 20p {pw} {per2})
-xdr ref rin1 rin2 vdrv 0 sg13g2_nand2_1
-xdf fb fin1 fin2 vdrv 0 sg13g2_nand2_1
-cwr ref 0 10f
-cwf fb 0 10f
+* ref and fb through 200 ohm and two inverters, waveforms built below
+ven en 0 pwl(0 0 1n 0)
+vrs rs 0 pwl(0 0 1n 0)
+vfs fs 0 pwl(0 0 1n 0)
+rrs rs r1 200
+rfs fs f1 200
+xr1n r2 r1 0 0 sg13_lv_nmos w=1u l=0.13u
+xr1p r2 r1 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xr2n ref r2 0 0 sg13_lv_nmos w=1u l=0.13u
+xr2p ref r2 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xf1n f2 f1 0 0 sg13_lv_nmos w=1u l=0.13u
+xf1p f2 f1 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xf2n fb f2 0 0 sg13_lv_nmos w=1u l=0.13u
+xf2p fb f2 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 
 x1 ref fb en vbn vbp up upb dn dnb early vdd 0 pfd_epd
 
 * pump switch gates
+cupb upb 0 10f
 cup up 0 5f
-cupb upb 0 5f
-cdn dn 0 5f
+cdn dn 0 10f
 cdnb dnb 0 5f
-
-* integrator hold: the switches close only in the runs that force it
-.model sw_hold sw vt=0.6 vh=0.1 ron=10 roff=1e12
-vhctl hctl 0 {hold}
-vhint hint 0 0.4
-vhbl hbl 0 0.4
-shint x1.vint hint hctl 0 sw_hold
-shbl x1.vbl hbl hctl 0 sw_hold
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-set full = 1
+save ref fb up dn x1.xu.a x1.xu.s x1.rst x1.armed vdd#branch
 op
-let vb = v(vbn)
-set vbs = "$&vb"
-alter vhbl dc = $vbs
-alter vhint dc = $vbs
-set t0 = 2.05n
-set t1 = 2.675n
+let vhv = @vdd[dc]
+set vh = "$&vhv"
+set per = 625p
+set edge = 30p
+set wref = 90p
+set wfb = 400p
 
-* pulse widths with the integrator held at mid-range
-set wu0 = 1e6
-set wd0 = 1e6
-foreach d 0 30 100 -30 -100
-  let dsec = $d*1e-12
-  alterparam dl = $&dsec
-  reset
-  tran 1p 2.6n
-  let hv = v(vdd)[0]/2
-  meas tran tur when v(up)=$&hv rise=1 from=$t0
-  meas tran tuf when v(up)=$&hv fall=1 from=$t0
-  meas tran tdr when v(dn)=$&hv rise=1 from=$t0
-  meas tran tdf when v(dn)=$&hv fall=1 from=$t0
-  let wu = 1e6
-  let wd = 1e6
-  if (tur > 0) & (tuf > tur) & (tuf < $t1)
-    let wu = (tuf-tur)*1e12
-  end
-  if (tdr > 0) & (tdf > tdr) & (tdf < $t1)
-    let wd = (tdf-tdr)*1e12
-  end
-  if $d = 0
-    set wu0 = "$&wu"
-    set wd0 = "$&wd"
-    let trst = 1e6
-    if (wu < 1e6) & (wd < 1e6)
-      let trst = (min(tuf,tdf)-max(tur,tdr))*1e12
+* held sweep
+* each point enables the cell, sends two pairs with fb 70 ps early, outside
+* the arming window, measures the third and disables the cell to disarm it
+set names = ( m100 m50 m20 m10 0 p10 p20 p50 p100 )
+let offv = 0*vector(9)
+let offv[0] = -100p
+let offv[1] = -50p
+let offv[2] = -20p
+let offv[3] = -10p
+let offv[4] = 0
+let offv[5] = 10p
+let offv[6] = 20p
+let offv[7] = 50p
+let offv[8] = 100p
+let pen = 0*vector(74)
+let pref = 0*vector(216)
+let pfb = 0*vector(216)
+let ie = 2
+let ir = 0
+let p = 0
+while p < 9
+  let base = 1n + p*3n
+  let pen[ie] = base - 20p
+  let pen[ie+2] = base
+  let pen[ie+3] = $vh
+  let pen[ie+4] = base + 2.6n
+  let pen[ie+5] = $vh
+  let pen[ie+6] = base + 2.62n
+  let ie = ie + 8
+  let j = 0
+  while j < 3
+    let t = base + 0.4n + j*$per
+    let d = -70p
+    if j = 2
+      let d = offv[p]
     end
-    echo "reset_width_ps = $&trst"
-    meas tran iavg avg i(vdd) from=$t0 to=$t1
-    let pwr = -iavg*v(vdd)[0]*1e3
-    echo "power_mw = $&pwr"
+    let pref[ir] = t
+    let pref[ir+2] = t + $edge
+    let pref[ir+3] = $vh
+    let pref[ir+4] = t + $edge + $wref
+    let pref[ir+5] = $vh
+    let pref[ir+6] = t + 2*$edge + $wref
+    let pfb[ir] = t + d
+    let pfb[ir+2] = t + d + $edge
+    let pfb[ir+3] = $vh
+    let pfb[ir+4] = t + d + $edge + $wfb
+    let pfb[ir+5] = $vh
+    let pfb[ir+6] = t + d + 2*$edge + $wfb
+    let ir = ir + 8
+    let j = j + 1
   end
-  echo "up_width_ps_fb_late_$d = $&wu"
-  echo "dn_width_ps_fb_late_$d = $&wd"
-  destroy all
+  let p = p + 1
+end
+alter @ven[pwl] = pen
+alter @vrs[pwl] = pref
+alter @vfs[pwl] = pfb
+tran 2p 28n
+
+let hv = $vh/2
+let offv = 0*vector(9)
+let offv[0] = -100p
+let offv[1] = -50p
+let offv[2] = -20p
+let offv[3] = -10p
+let offv[4] = 0
+let offv[5] = 10p
+let offv[6] = 20p
+let offv[7] = 50p
+let offv[8] = 100p
+let updn = vector(9)
+let rstw = 1e6
+let match = 1e6
+let busy = 1e6
+let p = 0
+while p < 9
+  let updn[p] = 1e6
+  let t = 1n + p*3n + 0.4n + 2*$per
+  let t2 = t + offv[p]
+  let rr = t
+  let fr = t2
+  let ur = 0
+  let uf = 0
+  let dr = 0
+  let df = 0
+  meas tran rr when v(ref)=$&hv rise=1 from=$&t
+  meas tran fr when v(fb)=$&hv rise=1 from=$&t2
+  meas tran ur when v(up)=$&hv rise=1 td=$&rr
+  meas tran uf when v(up)=$&hv fall=1 td=$&ur
+  meas tran dr when v(dn)=$&hv rise=1 td=$&fr
+  meas tran df when v(dn)=$&hv fall=1 td=$&dr
+  let wu = uf - ur
+  let wd = df - dr
+  if (ur > rr) & (dr > fr) & (wu > 0) & (wu < $per) & (wd > 0) & (wd < $per)
+    let updn[p] = (wu - wd)*1e12
+    if p = 4
+      let rstw = wu*1e12
+      let match = ((ur - rr) - (dr - fr))*1e12
+      * busy ends when the ref side is ready again, its arm and ramp nodes
+      * restored and the hold released. The fb side follows once fb falls.
+      let first = rr
+      if fr < rr
+        let first = fr
+      end
+      let ready = 0.9*$vh
+      let low = 0.1*$vh
+      let ta = 0
+      let ts = 0
+      let tr = 0
+      meas tran ta when v(x1.xu.a)=$&ready rise=1 td=$&uf
+      meas tran ts when v(x1.xu.s)=$&ready rise=1 td=$&uf
+      meas tran tr when v(x1.rst)=$&low fall=1 td=$&uf
+      if (ta > uf) & (ts > uf) & (tr > uf)
+        let last = ta
+        if ts > last
+          let last = ts
+        end
+        if tr > last
+          let last = tr
+        end
+        let busy = (last - first)*1e12
+      end
+    end
+  end
+  let p = p + 1
+end
+let n = 1
+while n <= 9
+  let v = updn[n-1]
+  echo "updn_$names[$&n]_ps = $&v"
+  let n = n + 1
 end
 
-* d at the two ends of the integrator range
-alterparam dl = 0
-foreach vi 0 1.2
-  alter vhint dc = $vi
-  reset
-  tran 1p 2.6n
-  let hv = v(vdd)[0]/2
-  meas tran tur when v(up)=$&hv rise=1 from=$t0
-  meas tran tuf when v(up)=$&hv fall=1 from=$t0
-  meas tran tdr when v(dn)=$&hv rise=1 from=$t0
-  meas tran tdf when v(dn)=$&hv fall=1 from=$t0
-  let dd = 1e6
-  if (tuf > tur) & (tdf > tdr) & (tur > 0) & (tdr > 0) & (tdf < $t1+300p)
-    let dd = ((tdf-tdr)-(tuf-tur))*1e12
+* zero crossing between the nearest points around it
+let zero = 1e6
+let p = 0
+while p < 8
+  if (updn[p] < 1e6) & (updn[p+1] < 1e6) & (zero > 1e5)
+    if updn[p]*updn[p+1] <= 0
+      let zero = (offv[p] - updn[p]*(offv[p+1] - offv[p])/(updn[p+1] - updn[p]))*1e12
+    end
   end
-  echo "d_ps_at_vint_$vi = $&dd"
-  destroy all
+  let p = p + 1
 end
+let epdmid = 1e6
+if updn[4] < 1e6
+  let epdmid = -updn[4]
+end
+echo "zero_ps = $&zero"
+echo "match_ps = $&match"
+echo "reset_ps = $&rstw"
+echo "busy_ps = $&busy"
+echo "epd_mid_ps = $&epdmid"
+destroy all
 
-set slope = 1e6
-if $full = 1
-  * slope of d near mid-range, turns integrator steps into ps
-  let vplus = $vbs+0.02
-  alter vhint dc = $&vplus
-  reset
-  tran 1p 2.6n
-  let hv = v(vdd)[0]/2
-  meas tran tur when v(up)=$&hv rise=1 from=$t0
-  meas tran tuf when v(up)=$&hv fall=1 from=$t0
-  meas tran tdr when v(dn)=$&hv rise=1 from=$t0
-  meas tran tdf when v(dn)=$&hv fall=1 from=$t0
-  let sl = 1e6
-  if (tuf > tur) & (tdf > tdr) & (tur > 0) & (tdr > 0) & ($wu0 < 1e6) & ($wd0 < 1e6)
-    let sl = (((tdf-tdr)-(tuf-tur))*1e12-($wd0-$wu0))/20
-  end
-  set slope = "$&sl"
-  echo "d_slope_ps_per_mv = $&sl"
-  destroy all
-
-  * arming: fb 100 ps late, then from the fifth cycle also 30 ps late
-  alterparam hold = 0
-  alterparam dl = 100p
-  reset
-  tran 2p 3.9n
-  meas tran a100 find v(x1.armed) at=3.9n
-  let a100v = a100/v(vdd)[0]
-  echo "armed_after_100ps_error = $&a100v"
-  destroy all
-  alterparam t2 = 3.255n
-  reset
-  tran 2p 4.6n
-  meas tran a30 find v(x1.armed) at=4.6n
-  let a30v = a30/v(vdd)[0]
-  echo "armed_after_30ps_error = $&a30v"
-  destroy all
-
-  * steps: fb alternately 30 ps late and 30 ps early, integrator free
-  alterparam dl = 30p
-  alterparam per1 = 1250p
-  alterparam t2 = 1295p
-  alterparam per2 = 1250p
-  reset
-  tran 2p 7.6n
+* walks
+* four pairs with fb 70 ps early, outside the window, then fb (or ref) 10 ps
+* early for a fixed count, then one pair at zero offset, read with the
+* integrator at its end
+set nout = 4
+set nwalk = 80
+set ncyc = 85
+set endhi = 1e6
+set endlo = 1e6
+set nearhi = 1e6
+set nearlo = 1e6
+set farhi = 1e6
+set farlo = 1e6
+set armedcyc = 1e6
+set power = 1e6
+set uphi = 1e6
+set uplo = 1e6
+set dnhi = 1e6
+set dnlo = 1e6
+foreach dir -1 1
+  let pen = 0*vector(6)
+  let pen[2] = 300p
+  let pen[4] = 320p
+  let pen[5] = $vh
+  let pref = 0*vector(8*$ncyc)
+  let pfb = 0*vector(8*$ncyc)
   let k = 0
-  while k < 8
-    let ta = 700p+(k+2)*625p-100p
-    let tb = ta+625p
-    meas tran va find v(x1.vint) at=$&ta
-    meas tran vb find v(x1.vint) at=$&tb
-    let st = (vb-va)*1e3
-    let stp = 1e6
-    if $slope < 1e6
-      let stp = st*$slope
+  while k < $ncyc
+    let d = -70p
+    if k >= $nout
+      let d = $dir*10p
     end
-    echo "step_mv_$&k = $&st"
-    echo "step_ps_$&k = $&stp"
-    let k = k+1
+    if k = $ncyc - 1
+      let d = 0
+    end
+    let t = 1n + k*$per
+    let i = 8*k
+    let pref[i] = t
+    let pref[i+2] = t + $edge
+    let pref[i+3] = $vh
+    let pref[i+4] = t + $edge + $wref
+    let pref[i+5] = $vh
+    let pref[i+6] = t + 2*$edge + $wref
+    let pfb[i] = t + d
+    let pfb[i+2] = t + d + $edge
+    let pfb[i+3] = $vh
+    let pfb[i+4] = t + d + $edge + $wfb
+    let pfb[i+5] = $vh
+    let pfb[i+6] = t + d + 2*$edge + $wfb
+    let k = k + 1
+  end
+  alter @ven[pwl] = pen
+  alter @vrs[pwl] = pref
+  alter @vfs[pwl] = pfb
+  let tstop = 1n + $ncyc*$per
+  tran 2p $&tstop
+
+  let hv = $vh/2
+  let dmu = vector($ncyc)
+  let arm = vector($ncyc)
+  let k = 0
+  while k < $ncyc
+    let dmu[k] = 1e6
+    let d = -70p
+    if k >= $nout
+      let d = $dir*10p
+    end
+    if k = $ncyc - 1
+      let d = 0
+    end
+    let t = 1n + k*$per
+    let t2 = t + d
+    let rr = t
+    let fr = t2
+    let ur = 0
+    let uf = 0
+    let dr = 0
+    let df = 0
+    meas tran rr when v(ref)=$&hv rise=1 from=$&t
+    meas tran fr when v(fb)=$&hv rise=1 from=$&t2
+    meas tran ur when v(up)=$&hv rise=1 td=$&rr
+    meas tran uf when v(up)=$&hv fall=1 td=$&ur
+    meas tran dr when v(dn)=$&hv rise=1 td=$&fr
+    meas tran df when v(dn)=$&hv fall=1 td=$&dr
+    let wu = uf - ur
+    let wd = df - dr
+    if (ur > rr) & (dr > fr) & (wu > 0) & (wu < $per) & (wd > 0) & (wd < $per)
+      let dmu[k] = (wd - wu)*1e12
+    end
+    let ts = t + 560p
+    let av = 0
+    meas tran av find v(x1.armed) at=$&ts
+    let arm[k] = av/$vh
+    let k = k + 1
+  end
+  let v = dmu[$ncyc - 1]
+  let k1 = $nout + 1
+  let k2 = $nout + 11
+  let vn = 1e6
+  if (dmu[k1] < 1e6) & (dmu[k2] < 1e6)
+    let vn = (dmu[k2] - dmu[k1])/10
+  end
+  let k1 = $nout + 40
+  let k2 = $nout + 50
+  let vf = 1e6
+  if (dmu[k1] < 1e6) & (dmu[k2] < 1e6)
+    let vf = (dmu[k2] - dmu[k1])/10
+  end
+  if $dir > 0
+    set endlo = "$&v"
+    set nearlo = "$&vn"
+    set farlo = "$&vf"
+  else
+    set endhi = "$&v"
+    set nearhi = "$&vn"
+    set farhi = "$&vf"
+
+    * arming: cycles from the first pair inside the window to the armed state
+    let ac = 1e6
+    let k = 0
+    while k < $ncyc
+      if (arm[k] > 0.5) & (ac > 1e5)
+        let ac = k - $nout + 1
+      end
+      let k = k + 1
+    end
+    set armedcyc = "$&ac"
+
+    * power and levels over twenty steady cycles
+    let t1 = 1n + ($nout + 10)*$per
+    let t2 = t1 + 20*$per
+    let iavg = 1
+    let uph = 1e6
+    let upl = 1e6
+    let dnh = 1e6
+    let dnl = 1e6
+    meas tran iavg avg i(vdd) from=$&t1 to=$&t2
+    let pw = 1e6
+    if iavg < 0
+      let pw = -iavg*$vh*1e3
+    end
+    set power = "$&pw"
+    meas tran uph max v(up) from=$&t1 to=$&t2
+    meas tran upl min v(up) from=$&t1 to=$&t2
+    meas tran dnh max v(dn) from=$&t1 to=$&t2
+    meas tran dnl min v(dn) from=$&t1 to=$&t2
+    set uphi = "$&uph"
+    set uplo = "$&upl"
+    set dnhi = "$&dnh"
+    set dnlo = "$&dnl"
   end
   destroy all
 end
 
-* supply current with en low, from a transient
-alterparam dl = 0
-alterparam per1 = 625p
-alterparam t2 = 20n
-alterparam per2 = 625p
-alterparam hold = 1.2
-alter @ven[pwl] = [ 0 0 2n 0 ]
-reset
-tran 5p 2n
-meas tran ioff avg i(vdd) from=1n to=2n
-let ioffua = -ioff*1e6
-echo "en_low_supply_ua = $&ioffua"
+* fb early lengthens dn, ref early shortens it
+let epdhi = $endhi
+let epdlo = $endlo
+let n1 = $nearhi
+let n2 = $nearlo
+let f1 = $farhi
+let f2 = $farlo
+let step = 1e6
+let stepf = 1e6
+let dirok = 0
+if (n1 < 1e6) & (n2 < 1e6)
+  let step = (n1 - n2)/2
+  if (n1 > 0) & (n2 < 0)
+    let dirok = 1
+  end
+end
+if (f1 < 1e6) & (f2 < 1e6)
+  let stepf = (f1 - f2)/2
+end
+echo "epd_lo_ps = $&epdlo"
+echo "epd_hi_ps = $&epdhi"
+echo "epd_step_ps = $&step"
+echo "epd_step_far_ps = $&stepf"
+echo "epd_dir = $&dirok"
+echo "armed_cycles = $armedcyc"
+echo "up_high_v = $uphi"
+echo "up_low_v = $uplo"
+echo "dn_high_v = $dnhi"
+echo "dn_low_v = $dnlo"
+echo "power_mw = $power"
 .endc
 .end

@@ -1,122 +1,62 @@
-pulse_gen and delay_line open-loop half timing
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.param vdd=1.2
-.include ../cells/pulse_gen.sp
-.include ../cells/delay_line.sp
-.include ../cells/out_driver.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
+* emendduty half paths: pulse_gen, delay_line and out_driver in open loop at the short end of the line
 .param fin=1.6e9 duty=0.25 edge=40p
+.param tp={1/fin}
 
-vdd vdd 0 {vdd}
+vsup vdd 0 {vdd}
 vc vctrl 0 {vdd}
-
-* line floor bias as the charge pump makes it
 ib vdd vbn 20u
 xbias vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
 
-vsrc src 0 pulse(0 {vdd} 0.3n {edge} {edge} {duty/fin-edge} {1/fin})
+vsrc src 0 pulse(0 {vdd} {0.4*tp} {edge} {edge} {duty*tp - edge} {tp})
 rsrc src ckin 200
-ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})
+ven en 0 pwl(0 0 {0.2*tp} 0 {0.2*tp + edge} {vdd})
 
-xpg ckin en en done q launch ref fb vdd 0 pulse_gen
-xdl launch vctrl vbn done vdd 0 delay_line
+xpg ckin en done launch1 launch2 q ref fb vdd 0 pulse_gen
+xdl launch1 launch2 vctrl vbn done vdd 0 delay_line
 xod q ckout vdd 0 out_driver
 cout ckout 0 50f
-xnext next ckout vdd 0 sg13g2_inv_1
-cref ref 0 5f
-cfb fb 0 5f
+xnext ckout next vdd 0 sg13g2_inv_1
+cref ref 0 4f
+cfb fb 0 4f
+
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+save v(q) v(ckout) v(ref) v(fb) v(vdd) v(launch1) v(launch2) v(done)
+tran 1p 8n
+let level = 0.5*v(vdd)[0]
+set vh = "$&level"
 
-op
-let vh = v(vdd) / 2
-set vhv = "$&vh"
-let vtop = v(vdd)
-set vddv = "$&vtop"
-set labs = ( top mid )
-set n = 1
-
-* one cycle after five to settle, from the sixth input rising edge, at vctrl = vdd
-* and at 0.7 V, near where the typical loop locks at 1.6 GHz
-foreach vv $vddv 0.7
-  set lab = $labs[$n]
-  alter vc dc = $vv
-  echo "vctrl_$lab = $vv"
-  tran 1p 5.4n
-
-  let tck = 1e6
-  let tck2 = 1e6
-  meas tran tck when v(ckin)=$vhv rise=6
-  meas tran tck2 when v(ckin)=$vhv rise=7
-  let tqr = 1e6
-  let tlr = 1e6
-  let tdr = 1e6
-  let tqf = 1e6
-  let tlf = 1e6
-  let tdf = 1e6
-  let tfb = 1e6
-  let tref = 1e6
-  if tck < 1e5
-    meas tran tqr when v(q)=$vhv rise=1 td=$&tck
-  end
-  if tqr < 1e5
-    meas tran tlr when v(launch)=$vhv fall=1 td=$&tqr
-  end
-  if tlr < 1e5
-    meas tran tdr when v(done)=$vhv rise=1 td=$&tlr
-  end
-  if tdr < 1e5
-    meas tran tqf when v(q)=$vhv fall=1 td=$&tdr
-  end
-  if tqf < 1e5
-    meas tran tlf when v(launch)=$vhv fall=1 td=$&tqf
-  end
-  if tlf < 1e5
-    meas tran tdf when v(done)=$vhv rise=1 td=$&tlf
-  end
-  if tdf < 1e5
-    meas tran tfb when v(fb)=$vhv rise=1 td=$&tdf
-  end
-  if tck2 < 1e5
-    meas tran tref when v(ref)=$vhv rise=1 td=$&tck2
-  end
-
-  * a failed edge leaves every figure after it at 1e6
-  let lr = 1e6
-  let tline = 1e6
-  let r = 1e6
-  let lf = 1e6
-  let qhigh = 1e6
-  let offset = 1e6
-  if tlr < 1e5
-    let lr = tlr - tqr
-  end
-  if tdr < 1e5
-    let tline = tdr - tlr
-  end
-  if tqf < 1e5
-    let r = tqf - tdr
-    let qhigh = tqf - tqr
-  end
-  if tlf < 1e5
-    let lf = tlf - tqf
-  end
-  if (tfb < 1e5) & (tref < 1e5)
-    let offset = tfb - tref
-  end
-  echo "lr_$lab = $&lr"
-  echo "lf_$lab = $&lf"
-  echo "line_$lab = $&tline"
-  echo "r_$lab = $&r"
-  echo "qhigh_$lab = $&qhigh"
-  echo "fb_ref_$lab = $&offset"
-  let nn = $n + 1
-  set n = "$&nn"
-end
+* fifth pass pair, each term from the event before it
+meas tran tl1 when v(launch1)=$vh fall=5
+meas tran tq1 when v(q)=$vh rise=1 td=tl1
+meas tran tpre when v(done)=$vh fall=1 td=tl1
+meas tran tev when v(launch1)=$vh rise=1 td=tpre
+meas tran tend when v(done)=$vh rise=1 td=tev
+meas tran tl2 when v(launch2)=$vh fall=1 td=tend
+meas tran tq2 when v(q)=$vh fall=1 td=tl2
+meas tran tor when v(ckout)=$vh rise=1 td=tq1
+meas tran tof when v(ckout)=$vh fall=1 td=tq2
+meas tran qhi max v(q) from=tq1 to=tq2
+meas tran qlo min v(q) from=tq2 to=tl2+3e-10
+let set_ps = 1e12*(tq1 - tl1)
+let precharge_ps = 1e12*(tpre - tl1)
+let release_ps = 1e12*(tev - tpre)
+let ramp_ps = 1e12*(tend - tev)
+let relaunch_ps = 1e12*(tl2 - tend)
+let clear_ps = 1e12*(tq2 - tl2)
+let short_half_ps = 1e12*(tq2 - tq1)
+let short_out_ps = 1e12*(tof - tor)
+echo "set_ps = $&set_ps"
+echo "precharge_ps = $&precharge_ps"
+echo "release_ps = $&release_ps"
+echo "ramp_ps = $&ramp_ps"
+echo "relaunch_ps = $&relaunch_ps"
+echo "clear_ps = $&clear_ps"
+echo "short_half_ps = $&short_half_ps"
+echo "short_out_ps = $&short_out_ps"
+echo "q_high_v = $&qhi"
+echo "q_low_v = $&qlo"
 .endc
 .end

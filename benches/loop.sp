@@ -1,20 +1,10 @@
 * emendduty whole loop: enable, 25% until locked, 75%, then a 5% period step
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../cells/pulse_gen.sp
-.include ../cells/delay_line.sp
-.include ../cells/pfd_epd.sp
-.include ../cells/charge_pump.sp
-.include ../cells/out_driver.sp
-.include ../cells/emendduty.sp
-.param vdd=1.2 fin=1.6e9
 
 * schedule in input cycles, 290 in all
 .param tp={1/fin} tstep={fin > 1e9 ? 1.05/fin : 0.95/fin}
 .param n25=170 n75=60 nstep=60
 .param t75={n25*tp} tsw={t75 + n75*tp} tend={tsw + nstep*tstep}
-.param ten={2.3*tp} edge=50p
+.param ten={2.3*tp} edge=40p
 
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten + edge} {vdd})
@@ -26,6 +16,7 @@ vpst pst 0 pulse(0 1 {tsw} {edge} {edge} {0.75*tstep - edge} {tstep})
 bsrc src 0 v = {vdd} * (time < t75 ? v(p25) : time < tsw ? v(p75) : v(pst))
 rsrc src ckin 200
 
+.include ../cells/emendduty.sp
 xdut ckin en ibias ckout vdd 0 emendduty
 cload ckout 0 50f
 xnext ckout next vdd 0 sg13g2_inv_1

@@ -1,11 +1,4 @@
 * emendduty half-delay paths: vctrl trimmed until the two passes fill the period, then the duty error
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../cells/pulse_gen.sp
-.include ../cells/delay_line.sp
-.include ../cells/charge_pump.sp
-.include ../cells/out_driver.sp
 .param vdd=1.2 fin=1.6e9
 .param tp={1/fin} edge=50p
 

@@ -1,27 +1,20 @@
-.subckt delay_line launch vctrl vbn done vdd vss
+* delay_line: one starved stage, self-stopping at the end threshold
+.subckt delay_line launch1 launch2 vctrl vbn done vdd vss
 
-* run latch, set while launch is low and cleared once x has fallen
-* evaluation starts as run sets, so only the falling edge of launch is timed
-xrs run launch vdd vdd sg13_lv_pmos w=2u l=0.13u $ sets run inside the shortest launch pulse
-xrc run xl vss vss sg13_lv_nmos w=3u l=0.13u $ clears run early, done is short
-xri runb run vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ keeper
-xrj runb run vss vss sg13_lv_nmos w=0.2u l=0.13u $ keeper
-xrk run runb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, well below xrc
-xrl run runb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper, xrs must win at once
+* precharge while either launch is low, one device for each pass
+xpre1 ramp launch1 vdd vdd sg13_lv_pmos w=3u l=0.13u $ ramp restored within one gate
+xpre2 ramp launch2 vdd vdd sg13_lv_pmos w=3u l=0.13u $ as xpre1
 
-* the clear follows x, not done, so a launch that comes while done is still high sets run
-xlp xl x vdd vdd sg13_lv_pmos w=1u l=0.13u $ threshold near the detector one
-xln xl x vss vss sg13_lv_nmos w=0.6u l=0.13u $ releases the clear as soon as x recovers
+* evaluate while the ramp is above the end threshold
+xrun ramp run tail vss sg13_lv_nmos w=3u l=0.13u $ twice the starved device, small drop
+xctl tail vctrl vss vss sg13_lv_nmos w=2u l=0.13u $ sets the delay; the shortest pass must outlast the flag logic; copied in the charge pump
+xfloor tail vbn vss vss sg13_lv_nmos w=0.5u l=1u $ 2.5 uA floor bounds the long end, copied in the charge pump
 
-* precharge while run is low
-xpa x run vdd vdd sg13_lv_pmos w=3u l=0.13u $ x full before the pass-two launch
-
-* starved evaluate
-xna x run s vss sg13_lv_nmos w=2u l=0.13u $ small drop against the main device
-xnm s vctrl vss vss sg13_lv_nmos w=2u l=0.5u $ sets the delay, replicated in the charge pump
-xnf s vbn vss vss sg13_lv_nmos w=0.5u l=1u $ floor current about 2.5 uA, replicated in the charge pump
-
-* detector, threshold above mid-rail so the slow x ramp ends early
-xdp done x vdd vdd sg13_lv_pmos w=4u l=0.13u $ done drives two reset stacks
-xdn done x vss vss sg13_lv_nmos w=1u l=0.13u $ ends done before qdb rises
+* end detector
+* run stops the ramp one gate after done rises, whether or not another pass follows,
+* so every precharge starts from the same level
+xdp done ramp vdd vdd sg13_lv_pmos w=4u l=0.13u $ threshold near mid-rail; its gate is most of the timing capacitance
+xdn done ramp vss vss sg13_lv_nmos w=3u l=0.13u $ done drives both launch gates, the fb twin and one inverter
+xsp run done vdd vdd sg13_lv_pmos w=2u l=0.13u $ eval switch on as the precharge ends
+xsn run done vss vss sg13_lv_nmos w=1u l=0.13u $ eval switch off at the end threshold
 .ends

@@ -1,238 +1,138 @@
-* pfd_epd: tri-state pfd with a ramp-timed reset, arbiter and error phase detector
-
-* device sizes shared by the gates below
-.param lset=0.13u lweak=0.3u lst=0.2u
-.param whfn=1u whfp=2u whfnb=2u whfpb=2u whohn=0.4u whohp=0.8u who2n=0.8u who2p=1.6u whgsn=1u whgsp=2u whobn=1.2u whobp=2u whon=0.6u whop=1.2u
-.param whdn=2u whdp=0.4u whbn=1.5u whbp=0.3u whhn=0.4u whhp=0.6u whkp=1u whrp=0.6u
-.param wst=3u wsw=2u wrs=2u wrsp=3u wgn=1u wgp=1u wpd=0.5u wcf=1u wcv=2u wcl=4u wcap=1u wcapl=1u
-.param wcint=11.5u wpst=1u wwst=1u wup=0.8u wdn=0.8u
-
-* gates
-.subckt pfd_epd_inv a y vdd vss wn=0.3u wp=0.4u l=0.13u
+.subckt pfd_epd_inv a y vdd vss wn=0.3u wp=0.6u l=0.13u
 xn y a vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
 xp y a vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
 .ends
 
-.subckt pfd_epd_nand2 a b y vdd vss wn=0.4u wp=0.4u l=0.13u
-xna y a m vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb m b vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xpa y a vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpb y b vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
+.subckt pfd_epd_nand2 a b y vdd vss wn=0.4u wp=0.4u
+xna y a m vss sg13_lv_nmos w={wn} l=0.13u $ set per instance
+xnb m b vss vss sg13_lv_nmos w={wn} l=0.13u $ set per instance
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
 .ends
 
-.subckt pfd_epd_nand3 a b c y vdd vss wn=0.5u wp=0.4u l=0.13u
-xna y a m1 vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb m1 b m2 vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnc m2 c vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xpa y a vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpb y b vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpc y c vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
+.subckt pfd_epd_nor2 a b y vdd vss wn=0.3u wp=0.6u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u $ set per instance
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u $ set per instance
+xpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
+xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
 .ends
 
-.subckt pfd_epd_nor2 a b y vdd vss wn=0.3u wp=0.6u l=0.13u
-xna y a vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb y b vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xpa m a vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpb y b m vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-.ends
+.subckt pfd_epd_side in oo rst en vg vbl y o1 o2 vdd vss wn1=1.2u wp1=2.4u wn2=1u wp2=2u
 
-* y = !(a1 a2 + b)
-.subckt pfd_epd_aoi21 a1 a2 b y vdd vss wn=0.3u wp=0.4u l=0.13u
-xna1 y a1 m vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xna2 m a2 vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb y b vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xpb p b vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpa1 y a1 p vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpa2 y a2 p vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-.ends
+* arm node
+* it clears itself from o1 once its side has fired and re-arms only when the
+* input is low again, so an input that stays high cannot fire twice
+xap1 ap in vdd vdd sg13_lv_pmos w=2u l=0.13u $ re-arms well inside the busy time
+xap2 a o1 ap vdd sg13_lv_pmos w=2u l=0.13u $ as xap1
+xan a o1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ clears after y has fallen
+xak1 a y ak vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, loses to xap1
+xak2 ak in vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper
 
-* y = !(a1 a2 + b), set input b sized on its own
-.subckt pfd_epd_aoi21s a1 a2 b y vdd vss wn=0.3u wp=0.4u wnb=0.6u wpb=0.4u l=0.13u
-xna1 y a1 m vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xna2 m a2 vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb y b vss vss sg13_lv_nmos w={wnb} l={l} $ set per instance
-xpb p b vdd vdd sg13_lv_pmos w={wpb} l={l} $ set per instance
-xpa1 y a1 p vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpa2 y a2 p vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-.ends
+* edge latch
+xyn1 y in yn vss sg13_lv_nmos w=2u l=0.13u $ forward edge
+xyn2 yn a vss vss sg13_lv_nmos w=2u l=0.13u $ forward edge
+xykn y o1 vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper
+xyp y s vdd vdd sg13_lv_pmos w=4u l=0.13u $ reset edge
+xykp y o1 vdd vdd sg13_lv_pmos w=0.15u l=0.3u $ keeper
+xyen y en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds y high while disabled, static
 
-* y = !(a1 a2 + b1 b2)
-.subckt pfd_epd_aoi22 a1 a2 b1 b2 y vdd vss wn=0.4u wp=0.4u l=0.13u
-xna1 y a1 ma vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xna2 ma a2 vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb1 y b1 mb vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xnb2 mb b2 vss vss sg13_lv_nmos w={wn} l={l} $ set per instance
-xpa1 p a1 vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpa2 p a2 vdd vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpb1 y b1 p vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-xpb2 y b2 p vdd sg13_lv_pmos w={wp} l={l} $ set per instance
-.ends
+* reset ramp
+* the ramp starts when both outputs are high, and rst holds it once the other
+* side has reset. The varactor draws its channel charge from vg, so s stays on
+* its slow slope down to vg plus a threshold, which makes the delay linear in vg.
+xro s o1 r1 vss sg13_lv_nmos w=1.5u l=0.13u $ small drop at the ramp current
+xrb r1 oo r2 vss sg13_lv_nmos w=1.5u l=0.13u $ as xro
+xrr r1 rst r2 vss sg13_lv_nmos w=1.5u l=0.13u $ holds the ramp once the other side has reset
+xrs r2 vbl vss vss sg13_lv_nmos w=4u l=0.15u $ ramp current
+xrg1 s y rg vss sg13_lv_nmos w=0.6u l=0.13u $ regenerative trip
+xrg2 rg o1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ regenerative trip
+xrp s o1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores s and the varactor within a period
+xrv vg s vg vss sg13_lv_nmos w=5u l=0.5u $ varactor, about 85 ps/V at typ
 
-* d latch, transparent while g is high, forced to 1 while setb is low
-.subckt pfd_epd_latch d g setb q qb vdd vss
-xdb d db vdd vss pfd_epd_inv wn=0.3u wp=0.3u $ static only
-xs d g sb vdd vss pfd_epd_nand2 wn=0.3u wp=0.3u $ static only
-xr db g rb vdd vss pfd_epd_nand2 wn=0.3u wp=0.3u $ static only
-xq sb qb setb q vdd vss pfd_epd_nand3 wn=0.4u wp=0.3u $ static only
-xqb rb q qb vdd vss pfd_epd_nand2 wn=0.3u wp=0.3u $ static only
-.ends
-
-* pfd half: input buffer, set latch, output gates and ramp detectors
-.subckt pfd_epd_half in x restb enb xb xh fl o2 o ob vdd vss
-xf oh rpb in fl vdd vss pfd_epd_aoi21s wn=1u wp=2u wnb=2u wpb=2u l=0.13u
-xoh fl oh vdd vss pfd_epd_inv wn=0.4u wp=0.8u l=0.13u
-xo2 fl o2 vdd vss pfd_epd_inv wn=0.8u wp=1.6u l=0.13u
-xob o2 xc ob vdd vss pfd_epd_nand2 wn=1.2u wp=2u
-xo ob o vdd vss pfd_epd_inv wn=0.6u wp=1.2u
-xq0 xc xcb vdd vss pfd_epd_inv wn=0.3u wp=0.5u
-xq1 xcb q1 vdd vss pfd_epd_inv wn=0.3u wp=0.4u l=0.25u
-xq2 q1 q2 vdd vss pfd_epd_inv wn=0.3u wp=0.4u l=0.25u
-xq3 q2 q3 vdd vss pfd_epd_inv wn=0.3u wp=0.4u l=0.25u
-xq4 q3 q4 vdd vss pfd_epd_inv wn=0.3u wp=0.4u l=0.25u
-xq5 q4 q5 vdd vss pfd_epd_inv wn=0.3u wp=0.4u l=0.25u
-xrp xcb q5 enb rpb vdd vss pfd_epd_aoi21 wn=1u wp=1u
-xcn xc x vss vss sg13_lv_nmos w=2u l=0.13u
-xcp xc x vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xbn xb x vss vss sg13_lv_nmos w=1.5u l=0.13u
-xbp xb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xcr xc restb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xbr xb restb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xxr xb xr vdd vss pfd_epd_inv wn=0.3u wp=0.5u
-xxh xr xh vdd vss pfd_epd_inv wn=0.4u wp=0.6u
-xkp k xb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xkf x xr k vdd sg13_lv_pmos w=1u l=0.13u
-.ends
-
-* reset ramp: x charged at the mirrored current once both halves have fired
-.subckt pfd_epd_ramp vp os bs lo bo rs en x vdd vss
-xt lo bo t vdd vss pfd_epd_nand2 wn=0.5u wp=0.8u
-xg os bs t g vdd vss pfd_epd_nand3 wn=1u wp=1u
-xst k vp vdd vdd sg13_lv_pmos w=3u l=0.2u
-xsw x g k vdd sg13_lv_pmos w=2u l=0.13u
-xen x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xr x rs re vss sg13_lv_nmos w=2u l=0.13u
-xre re en vss vss sg13_lv_nmos w=2u l=0.13u
-.ends
-
-* control voltage to ramp bias
-.subckt pfd_epd_conv v vbl en vp vdd vss
-xd vp vp vdd vdd sg13_lv_pmos w=0.5u l=0.2u
-xoff vp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xe vp en c vss sg13_lv_nmos w=1u l=0.13u
-xf c vbl vss vss sg13_lv_nmos w=1u l=1u
-xv c v d vss sg13_lv_nmos w=2u l=1u
-xl d vbl vss vss sg13_lv_nmos w=4u l=1u
-xc vdd vp vdd vdd sg13_lv_pmos w=1u l=1u
+* outputs
+xo1 y o1 vdd vss pfd_epd_inv wn={wn1} wp={wp1} $ set per side for its pump load
+xo2 o1 o2 vdd vss pfd_epd_inv wn={wn2} wp={wp2} $ set per side for its pump load
 .ends
 
 .subckt pfd_epd ref fb en vbn vbp up upb dn dnb early vdd vss
 
-* enable
-xen en enb vdd vss pfd_epd_inv wn=0.3u wp=0.3u
+* local bias
+xbm vbl vbp vdd vdd sg13_lv_pmos w=4u l=1u $ 20 uA
+xbd vbl vbl vss vss sg13_lv_nmos w=0.2u l=0.15u $ 1/20 of the ramp device
+xbc vss vbl vss vss sg13_lv_nmos w=2u l=2u $ about 60 fF against ramp kicks
 
-* local bias, isolated from the pump's vbn
-xbl vbl vdd vbn vss sg13_lv_nmos w=0.3u l=2u
-xcbl vbl vss cap_cmim w=11.5e-6 l=11.5e-6
+* mid-range level
+xms vmid vss vdd vdd sg13_lv_pmos w=0.15u l=8u $ about 1 uA without a bias
+xmd vmid vmid vss vss sg13_lv_nmos w=0.15u l=1.5u $ tracks the varactor threshold
+xmc vmid vss cap_cmim w=16u l=16u $ as the integrator, so the twin sees the same ripple
 
-* integrator and its mid-range hold
-xcint vint vss cap_cmim w=11.5e-6 l=11.5e-6
-xhn vint armedb vbl vss sg13_lv_nmos w=0.3u l=0.13u
-xhp vint armed vbl vdd sg13_lv_pmos w=0.3u l=0.13u
+* detector sides
+xu ref dn rst en vmid vbl yu up upb vdd vss pfd_epd_side wn1=1.6u wp1=3u wn2=1u wp2=2u $ twin, upb carries 10 fF
+xd fb up rst en vint vbl yd dn dnb vdd vss pfd_epd_side wn1=2.5u wp1=4.3u wn2=0.7u wp2=1.4u $ dn carries 10 fF, matched to the twin
 
-* ramp bias, fixed for up, from the integrator for dn
-xcu vbl vbl en vpu vdd vss pfd_epd_conv
-xcd vint vbl en vpd vdd vss pfd_epd_conv
-xca vbl vbl en vpa vdd vss pfd_epd_conv
+* ramp hold, set when both sides have fired and released when both have reset
+xcp1 c1 yu vdd vdd sg13_lv_pmos w=1u l=0.13u $ only sustains, the outputs start the ramp
+xcp2 rst yd c1 vdd sg13_lv_pmos w=1u l=0.13u $ as xcp1
+xcn1 rst yu c2 vss sg13_lv_nmos w=0.6u l=0.13u $ release, before the next edge
+xcn2 c2 yd vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xcn1
+xck rst rstb vdd vss pfd_epd_inv wn=0.3u wp=0.3u $ keeper, minimum
+xckn rst rstb vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper
+xckp rst rstb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper
 
-* phase-frequency detector
-xhu ref xu restb enb bu hu lu ou up upb vdd vss pfd_epd_half
-xhd fb xd restb enb bd hd ld od dn dnb vdd vss pfd_epd_half
-xru vpu ou bu ld bd rest en xu vdd vss pfd_epd_ramp
-xrd vpd od bd lu bu rest en xd vdd vss pfd_epd_ramp
-xrst bu bd rest vdd vss pfd_epd_nor2 wn=1u wp=3u
-xrstb rest en restb vdd vss pfd_epd_nand2 wn=1u wp=1u
+* arbiter on the edge latches
+xgu yu gd gu vdd vss pfd_epd_nor2 wn=0.4u wp=0.8u $ resolves within the reset
+xgd yd gu gd vdd vss pfd_epd_nor2 wn=0.4u wp=0.8u $ as xgu
+xfup rfb gu vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ metastability filter
+xfun rfb gu gd vss sg13_lv_nmos w=0.4u l=0.13u $ metastability filter
+xfdp ffb gd vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ metastability filter
+xfdn ffb gd gu vss sg13_lv_nmos w=0.4u l=0.13u $ metastability filter
 
-* arbiter
-xma ou gb ga vdd vss pfd_epd_nand2 wn=0.5u wp=0.5u l=0.18u
-xmb od ga gb vdd vss pfd_epd_nand2 wn=0.5u wp=0.5u l=0.18u
-xga ga gan vdd vss pfd_epd_inv wn=0.3u wp=0.3u l=0.18u
-xgb gb gbn vdd vss pfd_epd_inv wn=0.3u wp=0.3u l=0.18u
-xds gbn hu hd setb vdd vss pfd_epd_nand3
-xdr gan hu hd rstb vdd vss pfd_epd_nand3
-xdq setb earlyb earlyq vdd vss pfd_epd_nand2
-xdqb rstb earlyq earlyb vdd vss pfd_epd_nand2
-xeo earlyb early vdd vss pfd_epd_inv wn=0.3u wp=0.5u
+* decision latch
+* it is written only while both y are low. both falls with the first y to
+* rise, one gate before the arbiter can hand the grant to the other side.
+xboth yu yd both vdd vss pfd_epd_nor2 wn=0.3u wp=2.5u $ rises within the arming window
+xbothi both bothb vdd vss pfd_epd_inv $ minimum
+xrs bothb rfb rset vdd vss pfd_epd_nor2 $ minimum
+xfs bothb ffb fset vdd vss pfd_epd_nor2 $ minimum
+xe rset eb e vdd vss pfd_epd_nor2 wn=0.4u wp=0.8u $ flips within the write window
+xeb fset e eb vdd vss pfd_epd_nor2 wn=0.4u wp=0.8u $ as xe
+xeo eb early vdd vss pfd_epd_inv $ minimum
 
-* sequencer, started by the first reset of each cycle
-xrs hu hd rs vdd vss pfd_epd_nand2
-xr1 rs r1 vdd vss pfd_epd_inv
-xr2 r1 r2 vdd vss pfd_epd_inv
-xr3 r2 r3 vdd vss pfd_epd_inv
-xr4 r3 r4 vdd vss pfd_epd_inv
-xr5 r4 r5 vdd vss pfd_epd_inv
-xr6 r5 r6 vdd vss pfd_epd_inv
-xr7 r6 r7 vdd vss pfd_epd_inv
-xr8 r7 r8 vdd vss pfd_epd_inv
-xr9 r8 r9 vdd vss pfd_epd_inv
-xr10 r9 r10 vdd vss pfd_epd_inv
-
-* windows: shift, packet, write-back
-xrv earlyq prevq earlyb prevb rv vdd vss pfd_epd_aoi22 wn=0.3u wp=0.3u
-xra rv armed rab vdd vss pfd_epd_nand2
-xra2 rab ra vdd vss pfd_epd_inv
-xshb rs r5 ra shb vdd vss pfd_epd_nand3
-xsh shb sh vdd vss pfd_epd_inv
-xpb r4 r9 armed pb vdd vss pfd_epd_nand3
-xp pb p vdd vss pfd_epd_inv
-xbb r1 r10 bb vdd vss pfd_epd_nand2
-xb bb b vdd vss pfd_epd_inv
+* integrator step
+* a pulse of fixed length follows each reset, so every decision moves vint by
+* the same charge however late the arbiter resolved
+xsp bd bothb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static
+xsn bd bothb sn vss sg13_lv_nmos w=0.3u l=0.13u $ switch
+xss sn vbl vss vss sg13_lv_nmos w=0.3u l=0.15u $ sets the step length
+xsi bd bdb vdd vss pfd_epd_inv $ minimum
+xsg both bdb step vdd vss pfd_epd_nor2 $ minimum
+xsrc step eb srcb vdd vss pfd_epd_nand2 $ minimum
+xsnk step e snkb vdd vss pfd_epd_nand2 $ minimum
+xsnki snkb snk vdd vss pfd_epd_inv $ minimum
 
 * arming window
-xany ou od anyb vdd vss pfd_epd_nor2
-xwsw w1 anyb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xwst w vpa w1 vdd sg13_lv_pmos w=1u l=0.2u
-xwrs w anyb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xwdn wd w vss vss sg13_lv_nmos w=0.5u l=0.13u
-xwdp wd w vdd vdd sg13_lv_pmos w=0.2u l=0.3u
-xas ou od wd armsetb vdd vss pfd_epd_nand3
-xaq armsetb armedb armed vdd vss pfd_epd_nand2
-xaqb en armed armedb vdd vss pfd_epd_nand2
+* armed when both y fall before the delayed first fall closes the window
+xany yu yd any vdd vss pfd_epd_nand2 wn=0.3u wp=0.3u $ minimum
+xwp wr any vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static
+xwn1 wr any wn vss sg13_lv_nmos w=0.3u l=0.13u $ switch
+xwn2 wn vbl vss vss sg13_lv_nmos w=0.8u l=0.15u $ sets the window
+xw1 wr wrb vdd vss pfd_epd_inv $ squares the window edge
+xw2 wrb w vdd vss pfd_epd_inv $ as xw1
+xas both w armsetb vdd vss pfd_epd_nand2 wn=0.6u wp=0.4u $ sets the latch inside the window
+xa armsetb armedb armed vdd vss pfd_epd_nand2 wn=0.4u wp=0.6u $ as xas
+xab armed en armedb vdd vss pfd_epd_nand2 wn=0.6u wp=0.4u $ as xas
 
-* step size: thermometer of branch enables, halved at each reversal
-xl3 vss sh armed e3 e3b vdd vss pfd_epd_latch
-xl2 m2 sh armed e2 e2b vdd vss pfd_epd_latch
-xl1 m1 sh armed e1 e1b vdd vss pfd_epd_latch
-xm2 e3 b armed m2 m2b vdd vss pfd_epd_latch
-xm1 e2 b armed m1 m1b vdd vss pfd_epd_latch
-xlp earlyq b vdd prevq prevb vdd vss pfd_epd_latch
-
-* step charge pump
-xsrc p earlyb srcb vdd vss pfd_epd_nand2
-xsnk pb earlyb snk vdd vss pfd_epd_nor2
-xusw usp srcb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xue0 us0 vss usp vdd sg13_lv_pmos w=0.5u l=0.13u
-xue1 us1 e1b usp vdd sg13_lv_pmos w=0.5u l=0.13u
-xue2 us2 e2b usp vdd sg13_lv_pmos w=0.5u l=0.13u
-xue3 us3 e3b usp vdd sg13_lv_pmos w=0.5u l=0.13u
-xuc0 vint vbp us0 vdd sg13_lv_pmos w=0.8u l=1u
-xuc1 vint vbp us1 vdd sg13_lv_pmos w=0.8u l=1u
-xuc2a vint vbp us2 vdd sg13_lv_pmos w=0.8u l=1u
-xuc2b vint vbp us2 vdd sg13_lv_pmos w=0.8u l=1u
-xuc3a vint vbp us3 vdd sg13_lv_pmos w=0.8u l=1u
-xuc3b vint vbp us3 vdd sg13_lv_pmos w=0.8u l=1u
-xuc3c vint vbp us3 vdd sg13_lv_pmos w=0.8u l=1u
-xuc3d vint vbp us3 vdd sg13_lv_pmos w=0.8u l=1u
-xdsw dsn snk vss vss sg13_lv_nmos w=0.5u l=0.13u
-xde0 ds0 vdd dsn vss sg13_lv_nmos w=0.3u l=0.13u
-xde1 ds1 e1 dsn vss sg13_lv_nmos w=0.3u l=0.13u
-xde2 ds2 e2 dsn vss sg13_lv_nmos w=0.3u l=0.13u
-xde3 ds3 e3 dsn vss sg13_lv_nmos w=0.3u l=0.13u
-xdc0 vint vbl ds0 vss sg13_lv_nmos w=0.8u l=1u
-xdc1 vint vbl ds1 vss sg13_lv_nmos w=0.8u l=1u
-xdc2a vint vbl ds2 vss sg13_lv_nmos w=0.8u l=1u
-xdc2b vint vbl ds2 vss sg13_lv_nmos w=0.8u l=1u
-xdc3a vint vbl ds3 vss sg13_lv_nmos w=0.8u l=1u
-xdc3b vint vbl ds3 vss sg13_lv_nmos w=0.8u l=1u
-xdc3c vint vbl ds3 vss sg13_lv_nmos w=0.8u l=1u
-xdc3d vint vbl ds3 vss sg13_lv_nmos w=0.8u l=1u
+* integrator
+* the pump switches sit at the rails so that no switch node shares charge
+* with vint. The series nmos stops the source where the varactor stops acting.
+xic vint vss cap_cmim w=16u l=16u $ about 400 fF, sets the step with the pulse
+xhn vint armedb vmid vss sg13_lv_nmos w=0.3u l=0.13u $ hold
+xhp vint armed vmid vdd sg13_lv_pmos w=0.3u l=0.13u $ hold
+xes1 e1 srcb vdd vdd sg13_lv_pmos w=1u l=0.13u $ switch at the rail, no charge into vint
+xes2 e2 armedb e1 vdd sg13_lv_pmos w=1u l=0.13u $ as xes1
+xes3 e3 vbp e2 vdd sg13_lv_pmos w=1.2u l=1u $ 6 uA, matches the sink step
+xes4 e3 vdd vint vss sg13_lv_nmos w=2u l=0.13u $ wide, so it limits only near its cut-off
+xek1 vint vbn k1 vss sg13_lv_nmos w=1.7u l=1u $ 8.5 uA, the step near mid
+xek2 k1 armed k2 vss sg13_lv_nmos w=0.6u l=0.13u $ switch at the rail, no charge into vint
+xek3 k2 snk vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xek2
 .ends

@@ -1,12 +1,21 @@
 Design notes
 ============
 
-These notes keep each design failure met while the circuit was built, with its cause and its fix, and the budget of the shortest high half. Figures are from the schematic, run with ngspice 45 at the corner named.
+These notes keep the timing of the shortest half, the loop figures at the typical corner and each design failure met while the circuit was built, with its cause and its fix. Every figure is from the schematic, simulated with ngspice 45 through ``signoff sim`` at the corner named, unless a note says otherwise.
 
-Shortest high half
-------------------
+Pass sequence
+-------------
 
-The figures are in ps, from the open-loop testbench ``benches/halves.sp`` at typ and from the same harness on the first cycle at slow_hot, both at ``vctrl`` = vdd. At slow_hot the sum is 399 ps against the 250 ps goal and the 312 ps half period at 1.6 GHz, so the loop cannot lock there yet. The high half of ``q`` is the launch gate (``q`` edge to the start of evaluation), the line at its short end (start of evaluation to ``done``) and the reset (``done`` to the fall of ``q``). The low half has the same three terms through the same devices, with the reset replica in the ``fb`` path in place of the reset.
+The line is one starved stage whose timing node ``ramp`` is precharged by either of two PMOS devices, one for each pass, and discharged by the starved NMOS while ``ramp`` is above the threshold of the ``done`` inverter. An inverter on ``done`` drives the evaluate switch, so the discharge stops one gate after ``done`` rises, whether or not another pass follows, and every precharge starts from the same level.
+
+``launch1`` and ``launch2`` are NAND gates on ``done``, so each returns high as soon as the ramp is restored and ``done`` falls. ``launch1`` fires on a held request once pass two has ended, ``launch2`` as pass one ends. The output latch ``q`` is set by ``launch1`` and cleared by ``launch2``. The pass flag ``hold`` is ``q`` two gates later, which is after the precharge has ended, so a launch gate always sees the flag of the pass that has just run. ``fb`` comes from a twin of the ``launch2`` gate, fed by the same ``done``, and ``ref`` from a twin of the request and ``launch1`` path, fed by the set pulse of the next input edge. A request that arrives while the line is busy is held, and pass one starts when pass two has ended, so no pass is lost or aborted and the line can be shortened from any length.
+
+The high half runs from the set of ``q`` by ``launch1`` to its clear by ``launch2``, and the low half from that clear to the next set. Both contain one precharge, one ramp and one launch gate from ``done``, through the same devices.
+
+Shortest half
+-------------
+
+Each term is one event to the next at ``vctrl`` = vdd, from the half-path testbench ``benches/halves.sp`` (``pulse_gen``, ``delay_line`` and ``out_driver`` in open loop at 1.6 GHz, 25% input). Figures in ps.
 
 .. list-table::
    :header-rows: 1
@@ -14,63 +23,152 @@ The figures are in ps, from the open-loop testbench ``benches/halves.sp`` at typ
    * - Term
      - typ
      - slow_hot
-   * - launch gate
-     - 86
-     - 131
-   * - line at vctrl = vdd
-     - 138
-     - 218
-   * - reset
+   * - ``launch1`` to ``q`` rise
+     - 39
+     - 62
+   * - precharge, ``launch1`` to ``done`` fall
+     - 77
+     - 122
+   * - ``done`` fall to ``launch1`` rise
+     - 45
+     - 70
+   * - ramp, ``launch1`` rise to ``done`` rise
+     - 62
+     - 98
+   * - ``done`` rise to ``launch2`` fall
+     - 47
+     - 73
+   * - ``launch2`` to ``q`` fall
+     - 54
+     - 88
+   * - high half of ``q``
+     - 246
+     - 389
+   * - high half of ``ckout``
+     - 233
+     - 365
+
+The high half at slow_hot is 389 ps against the 250 ps goal and the 312 ps half period at 1.6 GHz, so the loop cannot lock at 1.6 GHz at slow and slow_hot with these cells. Five of the six terms are logic gates of 45 to 75 ps at slow_hot, which is about twice the fanout-of-one figure of 42 ps, so the next step is a lighter ``done`` node (it drives the evaluate inverter, both launch gates and the ``fb`` twin) and a faster precharge.
+
+Loop figures at typ
+-------------------
+
+The whole loop (``benches/loop.sp``, 290 input cycles) at typ was run through ``signoff sim`` on the cells of this commit, before the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.4 GHz
+     - 1.6 GHz
+   * - duty at 25% and 75% input (%)
+     - 48.80
+     - 49.93 to 50.15
+   * - lock (input cycles)
+     - 19
      - 30
-     - 50
-   * - sum
-     - 255
-     - 399
+   * - edge delay difference (ps)
+     - 0.03
+     - 6.2
+   * - overshoot after the 5% step (%)
+     - not measured (1e6)
+     - 5.4
+   * - power (mW)
+     - 0.81
+     - 2.70
+
+With the arbiter inputs of the EPD exchanged (the planted fault) the same runs give 48.80% and 48.14%, so the EPD moves the 1.6 GHz duty by about 1.9 points.
+
+The loop gain was read from the response to the 5% period step in earlier runs of the same loop with a previous draft of the detector: k is 0.15 to 0.3 at 1.6 GHz and about 1.4 at 0.4 GHz, where the phase error went -107 ps, +60 ps, +37 ps against a locked +17 ps. The line current is in weak inversion at the 0.4 GHz lock point and the pump current tracks it one to one, so k there is above the 0.5 limit.
+
+Charge pump
+-----------
+
+``benches/pump.sp``, up and dn currents with ``vctrl`` held by a source (uA), and their mismatch (%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vctrl
+     - typ
+     - slow
+     - fast
+   * - 0.5 V
+     - 11.5 / 11.6, -0.7
+     - 2.50 / 2.56, -2.6
+     - 20.2 / 20.3, -0.7
+   * - 0.7 V
+     - 55.9 / 55.5, 0.9
+     - 24.5 / 25.3, -3.3
+     - 85.5 / 84.6, 1.1
+   * - 0.85 V
+     - 109 / 107, 2.1
+     - 60.0 / 61.9, -3.2
+     - 161 / 157, 2.4
+   * - 1.0 V
+     - 151 / 149, 1.6
+     - 70.6 / 93.0, -27
+     - 233 / 225, 3.5
+
+The idle current into ``vctrl`` with both switches off is at most 0.63 nA from 0.2 V to vdd, the supply current with ``en`` low is below 1 nA, and a 2.2 ns ``dn`` pulse from ``vctrl`` = vdd ends at 0.87 V at typ, 0.88 V at slow and 0.78 V at fast, above the 0.4 GHz lock points. The mismatch at slow and 1.0 V comes from the up source running out of headroom 80 mV below vdd. The settling of the mirrors after enable is not measured by the bench.
+
+Detector
+--------
+
+``benches/detector.sp`` at typ: ``up`` minus ``dn`` width is -103, -56, -25, -14, -4, 7, 18, 48 and 97 ps for offsets of -100 to +100 ps, the zero crossing is at 3.6 ps, the two forward paths match within 1.3 ps, the reset is 228 ps and the detector is busy for 460 ps. The EPD moves the ``dn`` width from -25.6 to +33.1 ps around 3.7 ps at mid, with a step of 0.41 to 0.48 ps, it arms on the first pair inside its window and moves the right way for a 10 ps offset. The cell draws 0.73 mW. At slow_hot the reset is 331 ps, and with ``fb`` held high for 400 ps the reset and the forward delay leave the arm node too little time, so ``fb`` edges are lost and the sweep figures are not valid there. The reset and power budgets (110 ps at typ, 180 ps at slow_hot, 0.4 mW) are missed.
 
 Failures and fixes
 ------------------
 
-Launch timed at the end of its pulse
-   The line first started evaluating at the rising end of the launch pulse. The launch gate then had to stay low long enough to set the ``run`` latch, and that time lay inside the timed path, so the launch delay was 190 to 230 ps at typ. The line now starts as soon as ``run`` sets, on the falling edge of launch, and the pulse end is not timed. The launch delay is 86 ps at typ.
+The first cut of the cells (before this design) is described by findings 15 to 27 of the design review. The failures below were met in the redesign.
 
-One edge of ``q`` one inversion deeper
-   A gate that pulses on both edges of a single-ended node reaches one edge through one more inversion, so the two passes started about one gate apart. A phase splitter (a pass gate beside an inverter) now drives mirror-image devices for the two edges, with a width chain from each rail. The skew is 1.3 ps at typ at ``vctrl`` = vdd and -4.6 ps at 0.7 V.
+Toggle flag written while ``q`` moved
+   ``q`` was first toggled by each launch through a master latch that followed ``q`` while ``launch`` was high. Its PMOS enable came from an inverter on ``launch``, the same inverter that starts the fall of ``q``, so the master was still open when ``q`` began to move and took the new value. ``q`` now has separate set and clear launches and no toggle.
 
-Weakly driven pulse stretcher
-   A weak pull-down used to widen the launch pulse left its node to the gate coupling of the next stage, which dragged it from 1.2 V to 0.8 V, and the pulse never formed. The weak device was replaced by inverter chains.
+Launch too heavily loaded
+   With ``q``, the master, the request clear and the line precharge on one launch node, its fall took 80 to 100 ps and the launch pulse ended (``done`` fell) before ``q`` had crossed its keeper, so ``q`` fell back. Each pass now has its own launch gate, which drives only its precharge device and one latch device or inverter.
 
-Replica gates fired on both edges
-   The ``ref`` and ``fb`` replicas of the launch gate pulse on both edges of their nodes, so the restore edges gave extra events. The detector pulse is now gated by the level of the node.
+Flag latch slower than the shortest pass
+   A transparent latch that took ``q`` while ``done`` was low did not settle within the 80 to 110 ps that the ramp lasts at ``vctrl`` = vdd, so the next launch read a stale flag and the line ran a third pass. ``launch2`` now takes ``q`` itself as well as the delayed flag, and ``launch1`` is held off by the delayed flag, so a late flag only delays a launch and never repeats one.
 
-Spurious ``fb`` at the first set
-   The ``fb`` node was held high while disabled, so the busy-set branch pulled it down at the first set and gave an ``fb`` with no pass behind it. ``en_sync`` low now holds the node low, as it is after a finished pass.
+Request cleared before the precharge ended
+   The request held ``launch1`` low, and clearing it with the launch ended the precharge early. The request is now cleared by a pulse that follows the rise of ``hold``, after ``done`` has fallen.
 
-Slow latch set
-   The set device on ``q`` in series with an enable device rose in 80 ps and stalled at 0.89 V. The enable moved into the set NAND3 and ``q`` has one set device.
+Detector inputs of the wrong sign
+   The ``ref`` and ``fb`` tails had an even number of inverters after active-low launch twins, so the detector saw the ends of the events. Each tail is now one inverter.
 
-Pass two launched while ``done`` was high
-   The ``run`` latch's set and clear devices fought, so pass two started late or not at all. The clear now follows ``x`` through its own inverter and releases as soon as ``x`` recovers.
+Tail compensation of the wrong size
+   Two extra inverters in the ``fb`` tail, meant to stand for the clear of ``q`` taking one stage more than its set, gave 46.6% duty at typ and 1.6 GHz (``benches/shortloop.sp``). With equal tails the loop settles at 50.1% to 50.2%, because the output driver's rise and fall and the launch twins' loads already balance that stage at typ.
 
-Lost ``fb`` events
-   With the ``fb`` node restored at the end of pass one, its two edges were closer than the replica gate's pulse and the event merged away. The node is now restored early in pass one through a PMOS on ``qdb``, which is taken from the third gate after ``q``.
+Blanking latch reset the wrong way
+   The pull-up that clears ``hold`` while ``en`` is low was gated by ``enb``, so at power-up ``launch2`` sat low and fought the evaluate switch with ``done`` at mid-rail. It is gated by ``en``.
 
-Charge pump source-node tail
-   After switch-off the source node of the switched-source pump kept draining into ``vctrl`` for the whole cycle, and at 0.26 V and 0.4 GHz an up pulse delivered about 8 times its charge. Kill devices on the switch gates now pull the source node below cut-off, never below ``vctrl``.
+Loop gain too high at 0.4 GHz
+   See the loop figures above. This stays open, with the ``stability`` row at 0.4 GHz in ``signoff/pending``.
 
-Charge pump at the top of its range
-   At vdd - 0.25 V the up devices entered triode and the mismatch reached -34% at typ. A copy PMOS into a narrow NMOS diode gives the mirror the up devices' drain-source voltage, a clamp from ``vctrl`` holds the mirror gate, and the units are 4 um wide.
+Power over the limit
+   2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, and the present detector brings it to 2.70 mW. ``pfd_epd`` (0.73 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
 
-Charge pump gate kick
-   Steps on the switched source nodes coupled into the mirror gates, and the ``dn`` charge came out 30% low. Each mirror gate has about 1 pF of MOS decoupling.
+Detector reset out of reach with these loads
+   A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.
 
-Whole loop does not lock yet
-   With all five cells together at typ and 1.6 GHz the loop does not settle: in the last run the mean duty was 49.7% with 930 ps of cycle-to-cycle jitter and no lock within 140 cycles. An earlier combination settled at ``vctrl`` = 0.87 V with a 42% duty and 275 ps wide ``up`` and ``dn`` pulses, which points at the detector's reset path. The cause is not found yet, and the rows stay in ``signoff/pending``.
+EPD step not linear in a starved current
+   A step on a starved current grew as the square of the delay. A varactor on the reset ramp node, whose channel is tied to the integrator, makes the delay close to linear (within 15% over 29 ps each way).
 
-Detector reset too long
-   The PFD resets each side when a ramp node, started once both sides have fired, is detected. At typ the reset pulse is 253 ps and the two widths differ by only 60 ps for a 100 ps input offset (``benches/detector.sp`` at typ, run on a later draft of ``pfd_epd`` that is not committed). With gates of 26 ps at typ and 44 ps at slow_hot and an NMOS threshold near 0.5 V, three gates plus the ramp leave no room for 150 ps at slow_hot with 70 ps of shift each way. The detector needs a faster reset path, and the row stays open.
+Detector ramp cut short
+   The slower side's reset ramp stopped when the faster side reset. The ramp now starts from both outputs and a small C-element holds it until both sides have reset.
 
-Ramp mirror kick
-   Coupling from the ramp's drain onto its PMOS mirror gate collapsed the ramp current. A small MOS capacitor on the gate holds it without the several-nanosecond start-up that a large one gave.
+Arbiter too slow on the output edges
+   On the slow ``upb`` and ``dnb`` edges the arbiter took about 170 ps to resolve a 10 ps offset, after the EPD pump window had closed. It sits on the edge latches, and the EPD pump runs one bias-timed pulse after each reset.
 
-Detector start-up in a metastable state
-   The operating point settled the ramp nodes near 0.49 V and the gates around them with it. The detector testbench starts with ``en`` low, and the latches clear on a self-timed pulse rather than on the restored ramp node.
+EPD steps twice too large
+   The switch nodes of the EPD pump shared charge with the integrator. The switches sit at the rails.
+
+Arming window too wide
+   Decoded from the outputs the window was about 125 ps wide. Decoded from the edge latches through a bias-timed ramp it arms at 10 ps and rejects 70 ps at typ. It is wider at slow_hot.
+
+Mid-range level at slow_hot
+   An nmos diode from vdd gave 0.42 V at typ and 0.21 V at slow_hot. A diode to ground at about 1 uA gives 0.38 and 0.35 V, near the middle of the varactor's linear range at both corners.
+
+Detector draft that did not lock the loop
+   A later draft of the detector and the pump, combined with these cells, left the loop at 44% (0.4 GHz) and 48% (1.6 GHz) with no lock. The pump of this commit is an earlier draft (a replica at half the line current, up and dn at 0.75 of it), and the detector is the final one, which together lock at both frequencies.
