@@ -77,6 +77,34 @@ The whole loop (``benches/loop.sp``, 290 input cycles) at typ was run through ``
      - 0.81
      - 2.70
 
+The CI run of commit a448337 gave the same figures at typ, and at the other corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and frequency
+     - duty (%)
+     - lock (cycles)
+     - overshoot (%)
+   * - fast, 0.4 GHz
+     - 50.47 to 50.50
+     - 9
+     - 19.2
+   * - fast, 1.6 GHz
+     - 50.48 to 50.50
+     - 23
+     - 2.2
+   * - slow_hot, 0.4 GHz
+     - 48.08
+     - no lock (1e6)
+     - not measured (1e6)
+   * - slow_hot, 1.6 GHz
+     - 30.8
+     - no lock (1e6)
+     - not measured (1e6)
+
+At slow both loop runs stopped at the operating point with "timestep too small", so they gave no figure.
+
 With the arbiter inputs of the EPD exchanged (the planted fault) the same runs give 48.80% and 48.14%, so the EPD moves the 1.6 GHz duty by about 1.9 points.
 
 The loop gain was read from the response to the 5% period step in earlier runs of the same loop with a previous draft of the detector: k is 0.15 to 0.3 at 1.6 GHz and about 1.4 at 0.4 GHz, where the phase error went -107 ps, +60 ps, +37 ps against a locked +17 ps. The line current is in weak inversion at the 0.4 GHz lock point and the pump current tracks it one to one, so k there is above the 0.5 limit.

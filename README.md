@@ -18,17 +18,17 @@ The input rising edge leaves a request, and the request starts the first pass of
 
 ## Results
 
-The loop locks at the typical corner at both frequencies. The figures below come from the schematic, in hand runs of `benches/loop.sp` through `signoff sim` at typ on the cells of this commit, before its CI run. The CI run's own figures are in its log and in `build/signoff/emendduty/report.json`, and every row not met is listed in `signoff/pending`.
+The loop locks at the typical and the fast corner at both frequencies. The figures below come from the schematic, in the CI run of commit a448337 on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each loop run). Every row not met is listed in `signoff/pending`.
 
-| Row | Limit | 0.4 GHz | 1.6 GHz | Source |
-|---|---|---|---|---|
-| `duty_typ`, 25% and 75% input | 48.5 to 51.5% | 48.80% | 49.93 to 50.15% | schematic, hand run at typ |
-| `lock` | 150 cycles | 19 | 30 | schematic, hand run at typ |
-| `edge_skew` | 10 ps | | 6.2 ps | schematic, hand run at typ |
-| `stability` | 20% | not measured (1e6): the phase error does not return to its locked value within the run | 5.4% | schematic, hand run at typ |
-| `power` | 2.5 mW | | 2.70 mW | schematic, hand run at typ |
+| Row | Limit | typ, 0.4 GHz | typ, 1.6 GHz | fast, 0.4 GHz | fast, 1.6 GHz |
+|---|---|---|---|---|---|
+| `duty`, 25% and 75% input | 48.5 to 51.5% | 48.80% | 49.92 to 50.15% | 50.47 to 50.50% | 50.48 to 50.50% |
+| `lock` | 150 cycles | 19 | 30 | 9 | 23 |
+| `edge_skew` | 10 ps | | 6.2 ps | | 0.18 ps |
+| `stability` | 20% | not measured (1e6) | 5.4% | 19.2% | 2.2% |
+| `power` | 2.5 mW | | 2.70 mW | | |
 
-At slow and slow_hot the shortest high half is 389 ps against the 312 ps half period at 1.6 GHz (`benches/halves.sp`), so the 1.6 GHz rows cannot be met there with these cells. The other corners are not yet brought up. The design notes keep the shortest half term by term, the loop figures and the failures met.
+At slow_hot the loop settles at 48.08% at 0.4 GHz without meeting the lock criterion, and at 1.6 GHz it cannot lock, because the shortest high half is 389 ps against the 312 ps half period (`benches/halves.sp`). At slow every loop run stops at its operating point with "timestep too small". The design notes keep the shortest half term by term, the block figures and the failures met.
 
 ## Set-up
 
