@@ -22,55 +22,11 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
-.subckt pulse_gen_nand4 a b c d y vdd vss wn=2u wp=1u
-xna y a m1 vss sg13_lv_nmos w={wn} l=0.13u
-xnb m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u
-xnc m2 c m3 vss sg13_lv_nmos w={wn} l=0.13u
-xnd m3 d vss vss sg13_lv_nmos w={wn} l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpd y d vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends
-
 .subckt pulse_gen_nor2 a b y vdd vss wn=0.5u wp=2u
 xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 xpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u
-.ends
-
-.subckt pulse_gen_nor3 a b c y vdd vss wn=0.5u wp=1.5u
-xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
-xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
-xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u
-xpa m1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb m2 b m1 vdd sg13_lv_pmos w={wp} l=0.13u
-xpc y c m2 vdd sg13_lv_pmos w={wp} l=0.13u
-.ends
-
-* y = !(c d (a + b)), c next to the output
-.subckt pulse_gen_oai211 a b c d y vdd vss wn=3u wp=1u wpc=2u
-xnc y c m1 vss sg13_lv_nmos w={wn} l=0.13u
-xnd m1 d m2 vss sg13_lv_nmos w={wn} l=0.13u
-xna m2 a vss vss sg13_lv_nmos w={wn} l=0.13u
-xnb m2 b vss vss sg13_lv_nmos w={wn} l=0.13u
-xpc y c vdd vdd sg13_lv_pmos w={wpc} l=0.13u
-xpd y d vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpa p1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb y b p1 vdd sg13_lv_pmos w={wp} l=0.13u
-.ends
-
-* y = !(a1 a2 + b1 b2)
-.subckt pulse_gen_aoi22 a1 a2 b1 b2 y vdd vss wn=1u wp=2u
-xna1 y a1 na vss sg13_lv_nmos w={wn} l=0.13u
-xna2 na a2 vss vss sg13_lv_nmos w={wn} l=0.13u
-xnb1 y b1 nb vss sg13_lv_nmos w={wn} l=0.13u
-xnb2 nb b2 vss vss sg13_lv_nmos w={wn} l=0.13u
-xpa1 p a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpa2 p a2 vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb1 y b1 p vdd sg13_lv_pmos w={wp} l=0.13u
-xpb2 y b2 p vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
 .subckt pulse_gen ckin en done launch1 launch2 q ref fb vdd vss
