@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/emendduty.toml
 BENCH ?= loop
 CORNER ?= typ
-BLOCKS := halves pump detector
+BLOCKS := halves line pump detector
 
 .PHONY: test signoff sim blocks clean
 

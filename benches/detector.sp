@@ -35,9 +35,12 @@ cup up 0 5f
 cdn dn 0 10f
 cdnb dnb 0 5f
 
+* the small gmin lets the cold operating point converge
+.option method=gear reltol=1e-4 gmin=1e-15
+
 .control
 set num_threads=1
-save ref fb up dn x1.xu.a x1.xu.s x1.rst x1.armed vdd#branch
+save ref fb up dn upb dnb x1.xu.a x1.xu.s x1.rst x1.armed vdd#branch
 op
 let vhv = @vdd[dc]
 set vh = "$&vhv"
@@ -193,7 +196,16 @@ let epdmid = 1e6
 if updn[4] < 1e6
   let epdmid = -updn[4]
 end
+let nh = 0
+let p = 0
+while p < 9
+  if updn[p] > 1e5
+    let nh = nh + 1
+  end
+  let p = p + 1
+end
 echo "zero_ps = $&zero"
+echo "sweep_lost = $&nh"
 echo "match_ps = $&match"
 echo "reset_ps = $&rstw"
 echo "busy_ps = $&busy"
@@ -219,6 +231,11 @@ set uphi = 1e6
 set uplo = 1e6
 set dnhi = 1e6
 set dnlo = 1e6
+set upbhi = 1e6
+set upblo = 1e6
+set dnbhi = 1e6
+set dnblo = 1e6
+set lost = 0
 foreach dir -1 1
   let pen = 0*vector(6)
   let pen[2] = 300p
@@ -295,6 +312,18 @@ foreach dir -1 1
     let arm[k] = av/$vh
     let k = k + 1
   end
+  * pairs that gave no pulse on either output
+  let nl = 0
+  let k = 0
+  while k < $ncyc
+    if dmu[k] > 1e5
+      let nl = nl + 1
+    end
+    let k = k + 1
+  end
+  let nl = nl + $lost
+  set lost = "$&nl"
+
   let v = dmu[$ncyc - 1]
   let k1 = $nout + 1
   let k2 = $nout + 11
@@ -350,6 +379,18 @@ foreach dir -1 1
     set uplo = "$&upl"
     set dnhi = "$&dnh"
     set dnlo = "$&dnl"
+    let ubh = 1e6
+    let ubl = 1e6
+    let dbh = 1e6
+    let dbl = 1e6
+    meas tran ubh max v(upb) from=$&t1 to=$&t2
+    meas tran ubl min v(upb) from=$&t1 to=$&t2
+    meas tran dbh max v(dnb) from=$&t1 to=$&t2
+    meas tran dbl min v(dnb) from=$&t1 to=$&t2
+    set upbhi = "$&ubh"
+    set upblo = "$&ubl"
+    set dnbhi = "$&dbh"
+    set dnblo = "$&dbl"
   end
   destroy all
 end
@@ -373,16 +414,31 @@ end
 if (f1 < 1e6) & (f2 < 1e6)
   let stepf = (f1 - f2)/2
 end
+let stepfb = 1e6
+let stepref = 1e6
+if n1 < 1e6
+  let stepfb = n1
+end
+if n2 < 1e6
+  let stepref = -n2
+end
 echo "epd_lo_ps = $&epdlo"
 echo "epd_hi_ps = $&epdhi"
 echo "epd_step_ps = $&step"
 echo "epd_step_far_ps = $&stepf"
+echo "epd_step_fb_ps = $&stepfb"
+echo "epd_step_ref_ps = $&stepref"
 echo "epd_dir = $&dirok"
 echo "armed_cycles = $armedcyc"
 echo "up_high_v = $uphi"
 echo "up_low_v = $uplo"
 echo "dn_high_v = $dnhi"
 echo "dn_low_v = $dnlo"
+echo "upb_high_v = $upbhi"
+echo "upb_low_v = $upblo"
+echo "dnb_high_v = $dnbhi"
+echo "dnb_low_v = $dnblo"
+echo "lost_pairs = $lost"
 echo "power_mw = $power"
 .endc
 .end

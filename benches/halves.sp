@@ -19,7 +19,8 @@ xnext ckout next vdd 0 sg13g2_inv_1
 cref ref 0 4f
 cfb fb 0 4f
 
-.option method=gear reltol=1e-4
+* the small gmin lets the cold operating point converge
+.option method=gear reltol=1e-4 gmin=1e-15
 
 .control
 set num_threads=1

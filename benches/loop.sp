@@ -21,7 +21,8 @@ xdut ckin en ibias ckout vdd 0 emendduty
 cload ckout 0 50f
 xnext ckout next vdd 0 sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* the small gmin lets the cold operating point converge
+.option method=gear reltol=1e-4 gmin=1e-15
 .tran 5p {tend} 0 40p
 
 .control

@@ -26,7 +26,8 @@ vpdn pdn 0 pwl(0 0 3n 0 3.04n {vdd} 5.2n {vdd} 5.24n 0)
 vpdnb pdnb 0 pwl(0 {vdd} 3n {vdd} 3.04n 0 5.2n 0 5.24n {vdd})
 xp 0 on pdn pdnb pen ibp vbnp vbpp vcp vdd 0 charge_pump
 
-.option method=gear reltol=1e-4
+* the small gmin lets the cold operating point converge
+.option method=gear reltol=1e-4 gmin=1e-15
 
 .control
 set num_threads=1

@@ -14,7 +14,8 @@ cload ckout 0 50f
 xnext ckout next vdd 0 sg13g2_inv_1
 
 .ic v(xdut.vctrl)={vstart}
-.option method=gear reltol=1e-4
+* the small gmin lets the cold operating point converge
+.option method=gear reltol=1e-4 gmin=1e-15
 
 .control
 set num_threads=1

@@ -48,7 +48,14 @@ Each term is one event to the next at ``vctrl`` = vdd, from the half-path testbe
      - 233
      - 365
 
-The high half at slow_hot is 389 ps against the 250 ps goal and the 312 ps half period at 1.6 GHz, so the loop cannot lock at 1.6 GHz at slow and slow_hot with these cells. Five of the six terms are logic gates of 45 to 75 ps at slow_hot, which is about twice the fanout-of-one figure of 42 ps, so the next step is a lighter ``done`` node (it drives the evaluate inverter, both launch gates and the ``fb`` twin) and a faster precharge.
+The high half at slow_hot is 389 ps against the 250 ps goal and the 312 ps half period at 1.6 GHz, so the loop cannot lock at 1.6 GHz at slow and slow_hot with these cells. Five of the six terms are logic gates of 45 to 75 ps at slow_hot, which is about twice the fanout-of-one figure of 42 ps.
+
+Four designs were tried for the short end. Each figure is the high half at ``vctrl`` = vdd from ``benches/halves.sp`` at typ unless stated.
+
+1. The committed line, one timing node precharged by either of two launch gates on ``done``: 246 ps at typ and 389 ps at slow_hot. Each pass runs through six transitions (launch, precharge, ``done`` fall, launch release, ramp, ``done`` rise) at a fanout of 2 to 3.
+2. The same node with NAND2 launch gates armed by the delayed flag, and a larger ``done`` inverter and precharge devices: 248 to 253 ps. The larger inverter loads the node as much as it speeds ``done``.
+3. One node as a dynamic inverter on a single launch node with a latched pass flag: 244 ps from launch to launch, for the same reason, with the launch node carrying the precharge, the evaluate switch, the set device and the flag latch.
+4. Two timing nodes used in turn on one starved device, each restored during the other pass, with a stop switch that opens a node one gate after its end: the high half of ``ckout`` is 161 ps at typ, 245 ps at slow, 246 ps at slow_hot and 112 ps at fast, and the 1.6 GHz lock points fall at 0.64 V (typ), 0.80 V (slow), 0.75 V (slow_hot) and 0.59 V (fast). This meets the speed goals, but the loop built on it did not meet ``duty_typ`` in the time available: with equal ``ref`` and ``fb`` tails it locked at 46.9% at typ and 1.6 GHz, because the passes settle 26 to 33 ps short of the period. At 0.4 GHz a pass one that started while pass two still ran absorbed the set of pass two, so one ``fb`` was lost, the detector's pairing flipped and the loop parked at the short end (7.1%). Gating pass one on the end of pass two fixes the lost pass, but with it and a ``ref`` tail two inverters longer the loop did not lock at 1.6 GHz (32%). The two nodes also start from different tail voltages after an idle gap, so an open-loop pass one is shorter than pass two by up to 550 ps at 0.5 V and 0.4 GHz (a direct ngspice run of the half-path deck with the typ models, not through ``signoff sim``). This design is not committed, and the 1.6 GHz rows at slow and slow_hot stay in ``signoff/pending``.
 
 Loop figures at typ
 -------------------
@@ -109,6 +116,46 @@ With the arbiter inputs of the EPD exchanged (the planted fault) the same runs g
 
 The loop gain was read from the response to the 5% period step in earlier runs of the same loop with a previous draft of the detector: k is 0.15 to 0.3 at 1.6 GHz and about 1.4 at 0.4 GHz, where the phase error went -107 ps, +60 ps, +37 ps against a locked +17 ps. The line current is in weak inversion at the 0.4 GHz lock point and the pump current tracks it one to one, so k there is above the 0.5 limit.
 
+Loop gain
+---------
+
+The loop gain per cycle is k = 2 Kdl Icp / C, with Kdl from ``benches/line.sp`` (pass one against ``vctrl`` from idle, one 0.2 GHz cycle a step) and Icp and C from ``benches/pump.sp``. With the committed line and pump this gives 0.10 at the 1.6 GHz lock point and 0.28 at the 0.4 GHz lock point at typ, 0.19 and 0.42 at fast, and only 0.005 to 0.009 at ``vctrl`` = vdd, so the acquisition from the short end is slow. At slow and slow_hot there is no 1.6 GHz lock point. The k of about 1.4 at 0.4 GHz that earlier notes read from a step response is not reproduced by the formula or by the loop traces, which give about 0.2 to 0.3. These k figures were computed from ``line`` and ``pump`` runs through ``signoff sim`` on the committed line and pump at typ and fast; the line figures of this commit at every corner are in the table below.
+
+``benches/line.sp`` on the cells of this commit (floor 2.5 uA), pass one from idle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pass at 0.35 V (ps)
+     - pass at vdd (ps)
+     - 1.6 GHz lock: vctrl, Kdl
+     - 0.4 GHz lock: vctrl, Kdl
+   * - typ
+     - 5199
+     - 232
+     - 0.782 V, 650 ps/V
+     - 0.502 V, 12300 ps/V
+   * - fast
+     - 4404
+     - 160
+     - 0.672 V, 1259 ps/V
+     - 0.468 V, 13700 ps/V
+   * - slow
+     - 7986
+     - 360
+     - none
+     - 0.612 V, 12000 ps/V
+   * - slow_hot
+     - 5745
+     - 363
+     - none
+     - 0.542 V, 10000 ps/V
+
+The longest pass at fast is 4.4 ns, above the 1.5 ns that the 0.4 GHz lock needs.
+
+A reworked pump, whose reference is a narrow copy of the starved device alone and whose current is 1.6 times that device's current, with the line's floor raised to 7.5 uA, gives k of 0.13 to 0.36 at every lock point by the same formula, and locked the loop at typ and 1.6 GHz at 49.50 to 49.58% in 15 cycles with 20.6% overshoot. At 0.4 GHz it gave 48.43 to 48.46% with a limit cycle of 44 ps and lock after 165 cycles, below the ``duty_typ`` limit, so it is not committed. Its up/dn mismatch at the slow 0.4 GHz lock point is 9.8%, and its current settles in 0.5 to 1.4 ns after enable or a step, against about 0.2 ns.
+
 Charge pump
 -----------
 
@@ -143,7 +190,9 @@ The idle current into ``vctrl`` with both switches off is at most 0.63 nA from 0
 Detector
 --------
 
-``benches/detector.sp`` at typ: ``up`` minus ``dn`` width is -103, -56, -25, -14, -4, 7, 18, 48 and 97 ps for offsets of -100 to +100 ps, the zero crossing is at 3.6 ps, the two forward paths match within 1.3 ps, the reset is 228 ps and the detector is busy for 460 ps. The EPD moves the ``dn`` width from -25.6 to +33.1 ps around 3.7 ps at mid, with a step of 0.41 to 0.48 ps, it arms on the first pair inside its window and moves the right way for a 10 ps offset. The cell draws 0.73 mW. At slow_hot the reset is 331 ps, and with ``fb`` held high for 400 ps the reset and the forward delay leave the arm node too little time, so ``fb`` edges are lost and the sweep figures are not valid there. The reset and power budgets (110 ps at typ, 180 ps at slow_hot, 0.4 mW) are missed.
+``benches/detector.sp`` at typ: ``up`` minus ``dn`` width is -103, -56, -25, -14, -4, 7, 18, 48 and 98 ps for offsets of -100 to +100 ps, the zero crossing is at 3.5 ps, the two forward paths match within 1.3 ps, the reset is 228 ps and the detector is busy for 460 ps. The EPD moves the ``dn`` width from -25.6 to +33.1 ps around 3.7 ps at mid, with a step of 0.41 to 0.51 ps (0.45 ps for ``fb`` first and 0.51 ps for ``ref`` first near mid), it arms on the first pair inside its window and moves the right way for a 10 ps offset. Every output swings to within 45 mV of the rails at typ and slow_hot, no pair is lost at typ, and the cell draws 0.73 mW. At slow_hot the reset is 331 ps and 11 input pairs are lost, because with ``fb`` held high for 400 ps the reset and the forward delay leave the arm node too little time, so the sweep, busy, EPD and power figures are not valid there. The reset and power budgets (110 ps at typ, 180 ps at slow_hot, 0.4 mW) are missed, and the ``ref``-first step is just above 0.5 ps.
+
+A rework of the cell tried four structures and met none of the three budgets together: a bias-starved restore of the edge nodes behind a C-element (reset 204 to 210 ps, busy 556 to 588 ps), a rising ramp that ends the pulse through a NOR output stage (reset 83 to 155 ps at typ, but ``up`` peaked at 0.8 to 1.03 V), and an NMOS pass device into a 10 to 20 fF cap_cmim in place of the varactor (8 ps of extra delay instead of 30 to 40 ps, but a control range of 0.6 to 1.1 V with little headroom for the EPD pump at slow_hot). The two forward gates into the specified pump loads take 80 to 110 ps at typ, and the 0.4 mW budget is about 170 fF switched per cycle, of which the outputs' loads are 30 fF, so smaller gates are slower still. The committed cell is unchanged.
 
 Failures and fixes
 ------------------
@@ -171,8 +220,8 @@ Tail compensation of the wrong size
 Blanking latch reset the wrong way
    The pull-up that clears ``hold`` while ``en`` is low was gated by ``enb``, so at power-up ``launch2`` sat low and fought the evaluate switch with ``done`` at mid-rail. It is gated by ``en``.
 
-Loop gain too high at 0.4 GHz
-   See the loop figures above. This stays open, with the ``stability`` row at 0.4 GHz in ``signoff/pending``.
+Overshoot at 0.4 GHz read as loop gain
+   The 0.4 GHz step response was first read as a loop gain of about 1.4. The formula on the line and pump figures gives 0.28 at typ, so the overshoot there has another cause, not yet found, and the ``stability`` row at 0.4 GHz stays in ``signoff/pending``.
 
 Power over the limit
    2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, and the present detector brings it to 2.70 mW. ``pfd_epd`` (0.73 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
@@ -197,6 +246,24 @@ Arming window too wide
 
 Mid-range level at slow_hot
    An nmos diode from vdd gave 0.42 V at typ and 0.21 V at slow_hot. A diode to ground at about 1 uA gives 0.38 and 0.35 V, near the middle of the varactor's linear range at both corners.
+
+Operating point at slow
+   Every loop run at slow stopped at its operating point with "timestep too small", because the solver's gmin stepping failed at -20 C with all nodes starting from zero. The testbenches run with ``gmin=1e-15``, and the operating point of the whole circuit at slow then converges (``benches/shortloop.sp`` at slow, a direct ngspice run of the same deck). The reworked pump also parks its NMOS bias and has a 0.12 uA floor in its reference for the same case.
+
+Reworked pump delivered half its charge in pulses
+   The dn kill lifted the dn source node, and the next pulse dragged the unbypassed NMOS bias down. The kill is removed, the dn source is built from small units, and the copy current is doubled.
+
+Reworked pump held a static phase of -50 to -60 ps
+   16 um of dn switch loaded the detector's ``dn`` edge. The NMOS diode and the up kick dummy of the pump were trimmed against the loop at typ, and the trim must be redone with any change of the detector.
+
+Two-node line: dummy load drove its node
+   A dummy inverter meant as a load on ``run2`` had its ports exchanged, so it drove ``run2`` from a floating input and the run latch decayed in about 1 ns. The ports were swapped.
+
+Two-node line: pass one waited on a slow ready signal
+   ``ok1``, a small NOR of ``done1`` and ``q``, drove a large launch gate and rose 250 to 300 ps after the end of pass one, after pass two had ended, so the loop settled 110 ps short of the period. A stronger NOR and a larger precharge device brought the gap to about 30 ps.
+
+Two-node line: ``fb`` too short for the detector
+   ``fb`` came from a pulse of three gates, which did not reach the detector's threshold with its input load, and the weak blanking latch was never set, so no ``ref`` was produced. The clear of ``run2`` was delayed by two gates and the latch made stronger.
 
 Detector draft that did not lock the loop
    A later draft of the detector and the pump, combined with these cells, left the loop at 44% (0.4 GHz) and 48% (1.6 GHz) with no lock. The pump of this commit is an earlier draft (a replica at half the line current, up and dn at 0.75 of it), and the detector is the final one, which together lock at both frequencies.

@@ -96,12 +96,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The loop gain per cycle was about 0.013 near the short end, so lock would take over 200 cycles.
      - blocks ``lock``
      - The pump current tracks the line's own current through a replica of its evaluate stack.
-     - ``lock`` row at typ: 19 and 30 cycles (CI). k is 0.15 to 0.3 at 1.6 GHz and about 1.4 at 0.4 GHz, above the 0.5 limit, so the fix is not complete (design notes).
+     - ``lock`` row at typ: 19 and 30 cycles (CI). From ``benches/line.sp`` and ``benches/pump.sp``, k is 0.10 and 0.28 at the typ lock points and 0.19 and 0.42 at fast, but 0.005 to 0.009 at ``vctrl`` = vdd, so the fix is not complete (design notes, Loop gain).
    * - 18
      - At ``vctrl`` = vdd the high half was 277 ps at typ and 399 ps at slow_hot.
      - blocks every 1.6 GHz row at slow and slow_hot
-     - Devices that both passes share are sized for speed. The high half is now 246 ps at typ and 389 ps at slow_hot, so the fix is not complete.
-     - ``benches/halves.sp`` at typ and slow_hot
+     - Devices that both passes share are sized for speed. The high half is now 246 ps at typ and 389 ps at slow_hot, so the fix is not complete. Four designs are recorded in the design notes, and a two-node line meets 161 ps and 246 ps but does not yet lock within the duty limit.
+     - ``benches/halves.sp`` at typ and slow_hot; ``benches/line.sp`` at every corner
    * - 19
      - ``q`` sat at 0.91 to 0.95 V while high and the ``ref`` and ``fb`` pulses peaked at 0.96 V.
      - risks ``duty``, ``mismatch`` and ``power``
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 21
      - ``mismatch`` left out the pump and detectors and voided all its runs, ``detector.sp`` was written for an uncommitted cell, and the decks named the kit's install path.
      - blocks ``mismatch``
-     - Every deck names no install path and runs through ``signoff sim`` at any corner. ``mismatch`` is not yet rewritten for the new cells.
-     - block testbenches at typ and slow_hot; ``mismatch`` is open
+     - Every deck names no install path and runs through ``signoff sim`` at any corner. ``mismatch`` trims the half paths on ``vctrl`` and runs the pump with both detectors in a closed loop with a testbench delay, and prints every figure it names.
+     - ``mismatch`` row at slow (CI): every sample prints 1e6 because the half paths cannot fill the 1.6 GHz period there (finding 18); three samples at typ gave -0.31 to 1.07 points
    * - 22
      - A 290-cycle loop run took 13 to 30 minutes, so each change cost most of an hour to judge.
      - risks the schedule

@@ -39,7 +39,7 @@ The sign-off run, which is the main job, and the tests:
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages in `build/venv`, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
-While designing, one testbench runs at one corner with `make sim BENCH=loop CORNER=typ`, and `make blocks CORNER=typ` runs the block testbenches (`halves`, `pump`, `detector`) through `signoff sim`.
+While designing, one testbench runs at one corner with `make sim BENCH=loop CORNER=typ`, and `make blocks CORNER=typ` runs the block testbenches (`halves`, `line`, `pump`, `detector`) through `signoff sim`.
 
 ## Ports
 
@@ -59,11 +59,12 @@ CPU times are for one run at typ on this machine, from the hand runs named above
 |---|---|---|
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 5 minutes at 1.6 GHz and 7 minutes at 0.4 GHz |
 | `capture` | whole circuit, 10% then 90% input | not yet timed |
-| `mismatch` | half paths and pump with detectors, trimmed on `vctrl` | not yet rewritten for the present cells |
+| `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 1.5 minutes a sample at slow, 2 minutes at typ |
 | `shortloop` | whole circuit, 40 input cycles from `vctrl` near the lock point, for bring-up | about 1 minute |
 | `halves` | `pulse_gen`, `delay_line` and `out_driver` in open loop at the short end, the shortest half term by term | under 1 minute |
+| `line` | pass time and Kdl against `vctrl`, and the lock points at 0.4 and 1.6 GHz | 1 to 2 minutes |
 | `pump` | pump currents and mismatch against `vctrl`, idle current, one 2.2 ns `dn` pulse | under 1 minute |
-| `detector` | `up` minus `dn` width against input offset, reset width, EPD range and step | about 2 minutes |
+| `detector` | `up` minus `dn` width against input offset, reset width, EPD range and step, lost pairs, output levels | about 3 minutes |
 
 ## Layout of the repository
 
