@@ -84,7 +84,7 @@ The whole loop (``benches/loop.sp``, 290 input cycles) at typ was run through ``
      - 0.81
      - 2.70
 
-The CI run of commit a448337 gave the same figures at typ, and at the other corners:
+The CI run of commit 230fc1c, on the same cells with the testbenches run at ``gmin=1e-15``, gave the same figures at typ (overshoot 5.8% at 1.6 GHz), and at the other corners:
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +94,21 @@ The CI run of commit a448337 gave the same figures at typ, and at the other corn
      - lock (cycles)
      - overshoot (%)
    * - fast, 0.4 GHz
-     - 50.47 to 50.50
+     - 50.49
      - 9
-     - 19.2
+     - 19.6
    * - fast, 1.6 GHz
-     - 50.48 to 50.50
+     - 50.48 to 50.53
      - 23
-     - 2.2
+     - 2.4
+   * - slow, 0.4 GHz
+     - 49.30 to 49.54
+     - 20
+     - 40.4
+   * - slow, 1.6 GHz
+     - 30.8
+     - no lock (1e6)
+     - not measured (1e6)
    * - slow_hot, 0.4 GHz
      - 48.08
      - no lock (1e6)
@@ -110,7 +118,7 @@ The CI run of commit a448337 gave the same figures at typ, and at the other corn
      - no lock (1e6)
      - not measured (1e6)
 
-At slow both loop runs stopped at the operating point with "timestep too small", so they gave no figure.
+The edge delay difference is 0.36 ps at fast and 1.6 GHz. At slow and 0.4 GHz it is 15.8 ps.
 
 With the arbiter inputs of the EPD exchanged (the planted fault) the same runs give 48.80% and 48.14%, so the EPD moves the 1.6 GHz duty by about 1.9 points.
 
@@ -187,6 +195,13 @@ Charge pump
 
 The idle current into ``vctrl`` with both switches off is at most 0.63 nA from 0.2 V to vdd, the supply current with ``en`` low is below 1 nA, and a 2.2 ns ``dn`` pulse from ``vctrl`` = vdd ends at 0.87 V at typ, 0.88 V at slow and 0.78 V at fast, above the 0.4 GHz lock points. The mismatch at slow and 1.0 V comes from the up source running out of headroom 80 mV below vdd. The settling of the mirrors after enable is not measured by the bench.
 
+Mismatch
+--------
+
+``benches/mismatch.sp`` holds both testbenches of the mismatch row in one deck. The half paths (``pulse_gen``, ``delay_line`` and ``out_driver``, with the detector's input devices as loads on ``ref`` and ``fb``) are trimmed on ``vctrl`` by a false-position search of up to seven runs until the ``fb`` of the fourth input edge meets its ``ref``, and t_high - t_low is interpolated to zero offset. The pump and both detectors (``pfd_epd`` and ``charge_pump`` with its own capacitor) run 100 cycles in a closed loop whose ``fb`` delay the testbench takes from the filtered ``vctrl`` at a loop gain of about 0.2, and the static phase is averaged between reversals of the EPD. The figure is 100 (t_high - t_low + phase) / 2T, with a late ``fb`` counted as a longer high half.
+
+At typ with 20 samples, ``vtrim`` is 0.779 to 0.806 V, t_high - t_low is +0.32 points (sigma 0.52, about 6.5 ps against the 4 ps target), the static phase is -6.5 ps (sigma 4.9 ps against 3.5 ps) in the 16 samples where the EPD settled, and the duty error is -0.19 points with a sigma of 0.79, so mean and 3 sigma run from -2.57 to +2.19 points. At slow no sample can be trimmed, because with ``vctrl`` at vdd the passes already end 32 to 201 ps after ``ref``, and every figure prints 1e6. One sample takes about 113 s of CPU at typ and 5 s at slow. These runs were made through ``signoff sim`` on the cells of this commit.
+
 Detector
 --------
 
@@ -248,7 +263,7 @@ Mid-range level at slow_hot
    An nmos diode from vdd gave 0.42 V at typ and 0.21 V at slow_hot. A diode to ground at about 1 uA gives 0.38 and 0.35 V, near the middle of the varactor's linear range at both corners.
 
 Operating point at slow
-   Every loop run at slow stopped at its operating point with "timestep too small", because the solver's gmin stepping failed at -20 C with all nodes starting from zero. The testbenches run with ``gmin=1e-15``, and the operating point of the whole circuit at slow then converges (``benches/shortloop.sp`` at slow, a direct ngspice run of the same deck). The reworked pump also parks its NMOS bias and has a 0.12 uA floor in its reference for the same case.
+   Every loop run at slow stopped at its operating point with "timestep too small", because the solver's gmin stepping failed at -20 C with all nodes starting from zero. The testbenches run with ``gmin=1e-15``, and every loop run at slow then reaches its operating point (CI run of 230fc1c). The reworked pump also parks its NMOS bias and has a 0.12 uA floor in its reference for the same case.
 
 Reworked pump delivered half its charge in pulses
    The dn kill lifted the dn source node, and the next pulse dragged the unbypassed NMOS bias down. The kill is removed, the dn source is built from small units, and the copy current is doubled.
@@ -264,6 +279,18 @@ Two-node line: pass one waited on a slow ready signal
 
 Two-node line: ``fb`` too short for the detector
    ``fb`` came from a pulse of three gates, which did not reach the detector's threshold with its input load, and the weak blanking latch was never set, so no ``ref`` was produced. The clear of ``run2`` was delayed by two gates and the latch made stronger.
+
+EPD does not settle in the mismatch testbench
+   The EPD decision flips near -11 ps and +3 ps, so its integrator ramps between them and the phase swings over 60 to 80 cycles instead of dithering by one step. The decision latch flips only after about six weak writes, even at 10 ps. The decision must be written firmly every cycle. This stays open, with four of 20 typ samples unsettled after 100 cycles.
+
+EPD range short of the arbiter offset
+   In five of 20 typ samples the integrator reached the end of its range without the decision flipping.
+
+Detector pairs stretched after enable
+   The first three detector pairs after enable come out stretched when pulses start 1.5 ns after enable, and not when they start after about 5 ns, which points to bias settling. The mismatch testbench starts its pulses late, and the loop case is open.
+
+Half paths enabled at a low ``vctrl`` at fast
+   Enabled with ``vctrl`` at 0.55 to 0.70 V, ``pulse_gen`` never releases ``ref`` and the line runs passes without requests. The mismatch testbench enables at vdd and then moves ``vctrl``. The cell fix is open.
 
 Detector draft that did not lock the loop
    A later draft of the detector and the pump, combined with these cells, left the loop at 44% (0.4 GHz) and 48% (1.6 GHz) with no lock. The pump of this commit is an earlier draft (a replica at half the line current, up and dn at 0.75 of it), and the detector is the final one, which together lock at both frequencies.

@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ``mismatch`` left out the pump and detectors and voided all its runs, ``detector.sp`` was written for an uncommitted cell, and the decks named the kit's install path.
      - blocks ``mismatch``
      - Every deck names no install path and runs through ``signoff sim`` at any corner. ``mismatch`` trims the half paths on ``vctrl`` and runs the pump with both detectors in a closed loop with a testbench delay, and prints every figure it names.
-     - ``mismatch`` row at slow (CI): every sample prints 1e6 because the half paths cannot fill the 1.6 GHz period there (finding 18); three samples at typ gave -0.31 to 1.07 points
+     - ``mismatch`` row at slow (CI): every sample prints 1e6 because the half paths cannot fill the 1.6 GHz period there (finding 18); 20 samples at typ gave -2.57 to +2.19 points
    * - 22
      - A 290-cycle loop run took 13 to 30 minutes, so each change cost most of an hour to judge.
      - risks the schedule

@@ -18,17 +18,17 @@ The input rising edge leaves a request, and the request starts the first pass of
 
 ## Results
 
-The loop locks at the typical and the fast corner at both frequencies. The figures below come from the schematic, in the CI run of commit a448337 on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each loop run). Every row not met is listed in `signoff/pending`.
+The loop locks at the typical and the fast corner at both frequencies, and at slow at 0.4 GHz. The figures below come from the schematic, in the CI run of commit 230fc1c on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each loop run). Every row not met is listed in `signoff/pending`.
 
-| Row | Limit | typ, 0.4 GHz | typ, 1.6 GHz | fast, 0.4 GHz | fast, 1.6 GHz |
-|---|---|---|---|---|---|
-| `duty`, 25% and 75% input | 48.5 to 51.5% | 48.80% | 49.92 to 50.15% | 50.47 to 50.50% | 50.48 to 50.50% |
-| `lock` | 150 cycles | 19 | 30 | 9 | 23 |
-| `edge_skew` | 10 ps | | 6.2 ps | | 0.18 ps |
-| `stability` | 20% | not measured (1e6) | 5.4% | 19.2% | 2.2% |
-| `power` | 2.5 mW | | 2.70 mW | | |
+| Row | Limit | typ, 0.4 GHz | typ, 1.6 GHz | fast, 0.4 GHz | fast, 1.6 GHz | slow, 0.4 GHz |
+|---|---|---|---|---|---|---|
+| `duty`, 25% and 75% input | 48.5 to 51.5% | 48.80% | 49.92 to 50.14% | 50.49% | 50.48 to 50.53% | 49.30 to 49.54% |
+| `lock` | 150 cycles | 19 | 30 | 9 | 23 | 20 |
+| `edge_skew` | 10 ps | | 6.2 ps | | 0.36 ps | |
+| `stability` | 20% | not measured (1e6) | 5.8% | 19.6% | 2.4% | 40.4% |
+| `power` | 2.5 mW | | 2.70 mW | | | |
 
-At slow_hot the loop settles at 48.08% at 0.4 GHz without meeting the lock criterion, and at 1.6 GHz it cannot lock, because the shortest high half is 389 ps against the 312 ps half period (`benches/halves.sp`). At slow every loop run stops at its operating point with "timestep too small". The design notes keep the shortest half term by term, the block figures and the failures met.
+At slow_hot the loop settles at 48.08% at 0.4 GHz without meeting the lock criterion, and at slow and slow_hot it cannot lock at 1.6 GHz (30.8%), because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample. The design notes keep the shortest half term by term, four designs of the short end, the loop gain, the block figures and the failures met.
 
 ## Set-up
 
@@ -53,13 +53,13 @@ While designing, one testbench runs at one corner with `make sim BENCH=loop CORN
 
 ## Testbenches
 
-CPU times are for one run at typ on this machine, from the hand runs named above.
+CPU times are for one run at typ on this machine, from hand runs through `signoff sim`. A whole `.ci/run` took 1180 s of wall time and 84 minutes of CPU on 8 cores (CI run of 230fc1c), and it prints both at its end.
 
 | Bench | Content | CPU time of one run |
 |---|---|---|
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 5 minutes at 1.6 GHz and 7 minutes at 0.4 GHz |
 | `capture` | whole circuit, 10% then 90% input | not yet timed |
-| `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 1.5 minutes a sample at slow, 2 minutes at typ |
+| `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 2 minutes a sample at typ, 5 s at slow, where the trim stops at once |
 | `shortloop` | whole circuit, 40 input cycles from `vctrl` near the lock point, for bring-up | about 1 minute |
 | `halves` | `pulse_gen`, `delay_line` and `out_driver` in open loop at the short end, the shortest half term by term | under 1 minute |
 | `line` | pass time and Kdl against `vctrl`, and the lock points at 0.4 and 1.6 GHz | 1 to 2 minutes |
