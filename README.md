@@ -58,7 +58,7 @@ CPU times are for one run at typ on this machine, from hand runs through `signof
 | Bench | Content | CPU time of one run |
 |---|---|---|
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 5 minutes at 1.6 GHz and 7 minutes at 0.4 GHz |
-| `capture` | whole circuit, 10% then 90% input | not yet timed |
+| `capture` | whole circuit, 10% then 90% input | about 1 minute at 1.6 GHz |
 | `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 2 minutes a sample at typ, 5 s at slow, where the trim stops at once |
 | `shortloop` | whole circuit, 40 input cycles from `vctrl` near the lock point, for bring-up | about 1 minute |
 | `halves` | `pulse_gen`, `delay_line` and `out_driver` in open loop at the short end, the shortest half term by term | under 1 minute |
