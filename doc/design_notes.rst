@@ -167,7 +167,7 @@ A reworked pump, whose reference is a narrow copy of the starved device alone an
 Charge pump
 -----------
 
-``benches/pump.sp``, up and dn currents with ``vctrl`` held by a source (uA), and their mismatch (%):
+``benches/pump.sp`` through ``signoff sim`` on the committed pump (typ, slow and fast from hand runs on the cells of commit a448337, slow_hot from a hand run on this commit, whose pump is unchanged), up and dn currents with ``vctrl`` held by a source (uA), and their mismatch (%):
 
 .. list-table::
    :header-rows: 1
@@ -176,24 +176,29 @@ Charge pump
      - typ
      - slow
      - fast
+     - slow_hot
    * - 0.5 V
      - 11.5 / 11.6, -0.7
      - 2.50 / 2.56, -2.6
      - 20.2 / 20.3, -0.7
+     - 6.96 / 7.00, -0.5
    * - 0.7 V
      - 55.9 / 55.5, 0.9
      - 24.5 / 25.3, -3.3
      - 85.5 / 84.6, 1.1
+     - 37.3 / 36.9, 1.2
    * - 0.85 V
      - 109 / 107, 2.1
      - 60.0 / 61.9, -3.2
      - 161 / 157, 2.4
+     - 72.1 / 70.1, 2.9
    * - 1.0 V
      - 151 / 149, 1.6
      - 70.6 / 93.0, -27
      - 233 / 225, 3.5
+     - 70.3 / 89.3, -24
 
-The idle current into ``vctrl`` with both switches off is at most 0.63 nA from 0.2 V to vdd, the supply current with ``en`` low is below 1 nA, and a 2.2 ns ``dn`` pulse from ``vctrl`` = vdd ends at 0.87 V at typ, 0.88 V at slow and 0.78 V at fast, above the 0.4 GHz lock points. The mismatch at slow and 1.0 V comes from the up source running out of headroom 80 mV below vdd. The settling of the mirrors after enable is not measured by the bench.
+The idle current into ``vctrl`` with both switches off is at most 0.63 nA from 0.2 V to vdd, the supply current with ``en`` low is below 1 nA, and a 2.2 ns ``dn`` pulse from ``vctrl`` = vdd ends at 0.87 V at typ, 0.88 V at slow and 0.78 V at fast, above the 0.4 GHz lock points. The lock points of the line table (0.78 and 0.50 V at typ, 0.67 and 0.47 V at fast, 0.61 V at slow and 0.54 V at slow_hot, both 0.4 GHz) lie inside 0.5 to 0.85 V, where the mismatch is within 3.3% at every corner, read between the table's points. At slow_hot the idle current is 8.8 nA and the 2.2 ns ``dn`` pulse ends at 0.90 V. The mismatch at slow, slow_hot and 1.0 V comes from the up source running out of headroom 80 mV below vdd, above any lock point. The settling of the mirrors after enable is not measured by the bench.
 
 Mismatch
 --------
