@@ -40,7 +40,7 @@ cdnb dnb 0 5f
 
 .control
 set num_threads=1
-save ref fb up dn upb dnb x1.xu.a x1.xu.s x1.rst x1.armed vdd#branch
+save ref fb up dn upb dnb x1.xu.a x1.xu.s x1.rst x1.free x1.armed vdd#branch
 op
 let vhv = @vdd[dc]
 set vh = "$&vhv"
@@ -146,29 +146,34 @@ while p < 9
     if p = 4
       let rstw = wu*1e12
       let match = ((ur - rr) - (dr - fr))*1e12
-      * busy ends when the ref side is ready again, its arm and ramp nodes
-      * restored and the hold released. The fb side follows once fb falls.
+      * busy ends when the ref side can fire again: its ramp node restored,
+      * the hold released and the firing block lifted, with its arm set.
+      * The fb side follows once fb falls.
       let first = rr
       if fr < rr
         let first = fr
       end
       let ready = 0.9*$vh
       let low = 0.1*$vh
-      let ta = 0
+      let tb = 0
       let ts = 0
       let tr = 0
-      meas tran ta when v(x1.xu.a)=$&ready rise=1 td=$&uf
+      meas tran tb when v(x1.free)=$&ready rise=1 td=$&uf
       meas tran ts when v(x1.xu.s)=$&ready rise=1 td=$&uf
       meas tran tr when v(x1.rst)=$&low fall=1 td=$&uf
-      if (ta > uf) & (ts > uf) & (tr > uf)
-        let last = ta
+      if (tb > uf) & (ts > uf) & (tr > uf)
+        let last = tb
         if ts > last
           let last = ts
         end
         if tr > last
           let last = tr
         end
-        let busy = (last - first)*1e12
+        let av = 0
+        meas tran av find v(x1.xu.a) at=$&last
+        if av > ready
+          let busy = (last - first)*1e12
+        end
       end
     end
   end
@@ -271,7 +276,7 @@ foreach dir -1 1
   alter @ven[pwl] = pen
   alter @vrs[pwl] = pref
   alter @vfs[pwl] = pfb
-  let tstop = 1n + $ncyc*$per
+  let tstop = 1n + ($ncyc + 2)*$per
   tran 2p $&tstop
 
   let hv = $vh/2
@@ -394,6 +399,56 @@ foreach dir -1 1
   end
   destroy all
 end
+
+* edge during a reset
+* one pair at zero offset, then fb falls and rises again inside the reset and
+* stays high. The detector must keep that edge and raise dn once the reset has
+* ended, until the next ref a period later.
+let pen = 0*vector(6)
+let pen[2] = 300p
+let pen[4] = 320p
+let pen[5] = $vh
+let t0 = 1n
+let tk = t0 + 280p
+let pref = 0*vector(16)
+let pfb = 0*vector(12)
+let pref[0] = t0
+let pref[2] = t0 + $edge
+let pref[3] = $vh
+let pref[4] = t0 + $edge + $wref
+let pref[5] = $vh
+let pref[6] = t0 + 2*$edge + $wref
+let pref[8] = t0 + $per
+let pref[10] = t0 + $per + $edge
+let pref[11] = $vh
+let pref[12] = t0 + $per + $edge + $wref
+let pref[13] = $vh
+let pref[14] = t0 + $per + 2*$edge + $wref
+let pfb[0] = t0
+let pfb[2] = t0 + $edge
+let pfb[3] = $vh
+let pfb[4] = tk - $edge - 50p
+let pfb[5] = $vh
+let pfb[6] = tk - 50p
+let pfb[8] = tk
+let pfb[10] = tk + $edge
+let pfb[11] = $vh
+alter @ven[pwl] = pen
+alter @vrs[pwl] = pref
+alter @vfs[pwl] = pfb
+let tstop = t0 + 2*$per
+tran 2p $&tstop
+let hv = $vh/2
+let kr = 0
+let kf = 0
+meas tran kr when v(dn)=$&hv rise=2
+meas tran kf when v(dn)=$&hv fall=2
+let kept = 1e6
+if (kr > tk) & (kf > kr)
+  let kept = (kf - kr)*1e12
+end
+echo "kept_dn_ps = $&kept"
+destroy all
 
 * fb early lengthens dn, ref early shortens it
 let epdhi = $endhi

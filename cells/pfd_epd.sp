@@ -17,21 +17,28 @@ xpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
 xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
 .ends
 
-.subckt pfd_epd_side in oo rst en vg vbl y o1 o2 vdd vss wn1=1.2u wp1=2.4u wn2=1u wp2=2u
+.subckt pfd_epd_side in oo rst free freed en vg vbl y o1 o2 vdd vss wn1=1.2u wp1=2.4u wn2=1u wp2=2u
 
 * arm node
-* it clears itself from o1 once its side has fired and re-arms only when the
-* input is low again, so an input that stays high cannot fire twice
-xap1 ap in vdd vdd sg13_lv_pmos w=2u l=0.13u $ re-arms well inside the busy time
-xap2 a o1 ap vdd sg13_lv_pmos w=2u l=0.13u $ as xap1
-xan a o1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ clears after y has fallen
-xak1 a y ak vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, loses to xap1
-xak2 ak in vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper
+* it arms as soon as the input falls, even while the side is still fired, and
+* clears once the side has fired on it. While the pair resets the side neither
+* fires (free) nor clears (freed), so an edge that comes during a reset is kept
+* and fires as soon as the reset has ended.
+xap a in vdd vdd sg13_lv_pmos w=1u l=0.13u $ arms within the input's low time
+xan1 a o1 an1 vss sg13_lv_nmos w=1u l=0.13u $ clears within a gate, inside the shortest ref pulse
+xan2 an1 in an2 vss sg13_lv_nmos w=1u l=0.13u $ as xan1
+xan3 an2 freed vss vss sg13_lv_nmos w=1u l=0.13u $ as xan1
+xai a ab vdd vss pfd_epd_inv $ keeper, minimum
+xakp a ab vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, loses to xap
+xakn a ab vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, loses to the clear
 
 * edge latch
-xyn1 y in yn vss sg13_lv_nmos w=2u l=0.13u $ forward edge
-xyn2 yn a vss vss sg13_lv_nmos w=2u l=0.13u $ forward edge
-xykn y o1 vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper
+* the block sits next to y, so that y of either side carries nothing but
+* itself while the pair resets, whatever the level of its input
+xyn1 y free yn vss sg13_lv_nmos w=3u l=0.13u $ off while resetting, wide for the three-high stack
+xyn2 yn in yn2 vss sg13_lv_nmos w=2.5u l=0.13u $ forward edge
+xyn3 yn2 a vss vss sg13_lv_nmos w=3u l=0.13u $ static before the edge, as xyn1
+xykn y o1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ keeper, takes y to ground after a short ref pulse
 xyp y s vdd vdd sg13_lv_pmos w=4u l=0.13u $ reset edge
 xykp y o1 vdd vdd sg13_lv_pmos w=0.15u l=0.3u $ keeper
 xyen y en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds y high while disabled, static
@@ -67,8 +74,8 @@ xmd vmid vmid vss vss sg13_lv_nmos w=0.15u l=1.5u $ tracks the varactor threshol
 xmc vmid vss cap_cmim w=16u l=16u $ as the integrator, so the twin sees the same ripple
 
 * detector sides
-xu ref dn rst en vmid vbl yu up upb vdd vss pfd_epd_side wn1=1.6u wp1=3u wn2=1u wp2=2u $ twin, upb carries 10 fF
-xd fb up rst en vint vbl yd dn dnb vdd vss pfd_epd_side wn1=2.5u wp1=4.3u wn2=0.7u wp2=1.4u $ dn carries 10 fF, matched to the twin
+xu ref dn rst free freed en vmid vbl yu up upb vdd vss pfd_epd_side wn1=1.6u wp1=3u wn2=1u wp2=2u $ twin, upb carries 10 fF
+xd fb up rst free freed en vint vbl yd dn dnb vdd vss pfd_epd_side wn1=2.5u wp1=4.3u wn2=0.7u wp2=1.4u $ dn carries 10 fF, matched to the twin
 
 * ramp hold, set when both sides have fired and released when both have reset
 xcp1 c1 yu vdd vdd sg13_lv_pmos w=1u l=0.13u $ only sustains, the outputs start the ramp
@@ -78,6 +85,12 @@ xcn2 c2 yd vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xcn1
 xck rst rstb vdd vss pfd_epd_inv wn=0.3u wp=0.3u $ keeper, minimum
 xckn rst rstb vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper
 xckp rst rstb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper
+
+* firing and clearing blocks
+xfired yu yd fired vdd vss pfd_epd_nor2 wn=0.5u wp=1.5u $ both sides fired, well before the ramp
+xfree fired rst free vdd vss pfd_epd_nor2 wn=1u wp=3u $ low from both firing until both have reset
+xfd1 free freeb vdd vss pfd_epd_inv $ minimum
+xfd2 freeb freed vdd vss pfd_epd_inv wn=0.5u wp=1u $ two gates after free, so the side that fires second has cleared its arm
 
 * arbiter on the edge latches
 xgu yu gd gu vdd vss pfd_epd_nor2 wn=0.4u wp=0.8u $ resolves within the reset

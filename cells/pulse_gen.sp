@@ -32,9 +32,14 @@ xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u
 .subckt pulse_gen ckin en done launch1 launch2 q ref fb vdd vss
 
 * receiver
-xrc ckin en ckr vdd vss pulse_gen_nand2 wn=1u wp=1u
-xrb ckr ck vdd vss pulse_gen_inv wn=1u wp=2u
+* en reaches the receiver only while ckin is low, so enabling during a high
+* ckin makes no edge of its own; it is cleared at once when en falls
 xen en enb vdd vss pulse_gen_inv wn=0.3u wp=0.6u
+xens ckin enb enset vdd vss pulse_gen_nor2 wn=0.3u wp=1u
+xenl1 enb enlb enl vdd vss pulse_gen_nor2 wn=0.3u wp=1u
+xenl2 enset enl enlb vdd vss pulse_gen_nor2 wn=0.3u wp=1u
+xrc ckin enl ckr vdd vss pulse_gen_nand2 wn=1u wp=1u
+xrb ckr ck vdd vss pulse_gen_inv wn=1u wp=2u
 
 * set pulses, three inverters wide; the ref twin is blanked until the first fb
 xd1 ck ckd1 vdd vss pulse_gen_inv wn=0.3u wp=0.6u

@@ -10,6 +10,8 @@ The line is one starved stage whose timing node ``ramp`` is precharged by either
 
 ``launch1`` and ``launch2`` are NAND gates on ``done``, so each returns high as soon as the ramp is restored and ``done`` falls. ``launch1`` fires on a held request once pass two has ended, ``launch2`` as pass one ends. The output latch ``q`` is set by ``launch1`` and cleared by ``launch2``. The pass flag ``hold`` is ``q`` two gates later, which is after the precharge has ended, so a launch gate always sees the flag of the pass that has just run. ``fb`` comes from a twin of the ``launch2`` gate, fed by the same ``done``, and ``ref`` from a twin of the request and ``launch1`` path, fed by the set pulse of the next input edge. A request that arrives while the line is busy is held, and pass one starts when pass two has ended, so no pass is lost or aborted and the line can be shortened from any length.
 
+The receiver sees ``en`` through a latch that is set only while ``ckin`` is low and is cleared as soon as ``en`` falls. An enable that comes while ``ckin`` is high therefore makes no edge of its own, and the first pass starts at the next rise of ``ckin``. The first ``ref`` after enable is blanked until the first ``fb``, so each ``fb`` meets the ``ref`` of the following input edge.
+
 The high half runs from the set of ``q`` by ``launch1`` to its clear by ``launch2``, and the low half from that clear to the next set. Both contain one precharge, one ramp and one launch gate from ``done``, through the same devices.
 
 Shortest half
@@ -210,7 +212,61 @@ At typ with 20 samples, ``vtrim`` is 0.779 to 0.806 V, t_high - t_low is +0.32 p
 Detector
 --------
 
-``benches/detector.sp`` at typ: ``up`` minus ``dn`` width is -103, -56, -25, -14, -4, 7, 18, 48 and 98 ps for offsets of -100 to +100 ps, the zero crossing is at 3.5 ps, the two forward paths match within 1.3 ps, the reset is 228 ps and the detector is busy for 460 ps. The EPD moves the ``dn`` width from -25.6 to +33.1 ps around 3.7 ps at mid, with a step of 0.41 to 0.51 ps (0.45 ps for ``fb`` first and 0.51 ps for ``ref`` first near mid), it arms on the first pair inside its window and moves the right way for a 10 ps offset. Every output swings to within 45 mV of the rails at typ and slow_hot, no pair is lost at typ, and the cell draws 0.73 mW. At slow_hot the reset is 331 ps and 11 input pairs are lost, because with ``fb`` held high for 400 ps the reset and the forward delay leave the arm node too little time, so the sweep, busy, EPD and power figures are not valid there. The reset and power budgets (110 ps at typ, 180 ps at slow_hot, 0.4 mW) are missed, and the ``ref``-first step is just above 0.5 ps.
+Each side of the detector has an edge latch ``y`` that fires when its input rises while the side is armed and the pair is free. The arm is set as soon as the input falls, even while the side is still fired, and is cleared once the side has fired on a high input. ``free`` is low from the moment both sides have fired until both have reset, and while it is low a side neither fires nor clears its arm. An input edge that comes during a reset is therefore kept, and the side fires as soon as the reset has ended. ``fb`` is a level that stays high until the next pass starts, so an ``fb`` that rises during a slow reset still reaches the pump, and the pairing set at enable holds. The blocking device sits next to ``y``, so that the ``y`` of either side carries no more than itself during the reset, whatever the level of its input.
+
+``benches/detector.sp`` on the cells of this commit, through ``signoff sim`` (figures in ps unless stated):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - fast
+     - slow_hot
+   * - ``up`` minus ``dn`` width at -100, -50, -20, -10, 0, 10, 20, 50, 100 ps offset
+     - -106, -55, -21, -10, -0.5, 9, 20, 53, 102
+     - -111, -61, -29, -17, -5, 7, 18, 51, 101
+     - not valid
+   * - zero crossing
+     - 0.6
+     - 4.3
+     - not valid
+   * - forward paths matched within
+     - 1.1
+     - 5.0
+     - not valid
+   * - reset (``up`` width at zero offset)
+     - 252
+     - 193
+     - 419
+   * - busy, first input to ready again
+     - 505
+     - 387
+     - 852
+   * - ``dn`` kept after an ``fb`` edge inside the reset
+     - 403
+     - 457
+     - not valid
+   * - EPD range of the ``dn`` width
+     - -23.1 to +37.3
+     - -29.8 to +33.0
+     - not valid
+   * - EPD step, ``fb`` first and ``ref`` first near mid
+     - 0.45 and 0.49
+     - 0.42 and 0.54
+     - not valid
+   * - pairs lost in the two walks
+     - 0
+     - 0
+     - 148
+   * - power (mW)
+     - 0.87
+     - 1.13
+     - 0.36
+
+The EPD arms on the first pair inside its window and moves the right way for a 10 ps offset at typ and fast, and every output swings to within 45 mV of the rails at all three corners. At slow_hot the detector is busy for 852 ps, longer than the 625 ps period of the testbench's 1.6 GHz pairs, so each pair meets the reset of the one before and the sweep, EPD and edge-kept figures are not valid there. The 1.6 GHz loop does not lock at slow_hot for the line's own reason (Shortest half). The reset and power budgets (110 ps at typ, 180 ps at slow_hot, 0.4 mW) are missed, and the ``ref``-first step at fast is above 0.5 ps.
+
+The detector before this one reset in 228 ps at typ and 331 ps at slow_hot and drew 0.73 mW at typ. Its arm node re-armed only once the side had reset, so an input edge that came during a reset was lost, and with ``fb`` held high for 400 ps at slow_hot it lost 11 pairs in the walks.
 
 A rework of the cell tried four structures and met none of the three budgets together: a bias-starved restore of the edge nodes behind a C-element (reset 204 to 210 ps, busy 556 to 588 ps), a rising ramp that ends the pulse through a NOR output stage (reset 83 to 155 ps at typ, but ``up`` peaked at 0.8 to 1.03 V), and an NMOS pass device into a 10 to 20 fF cap_cmim in place of the varactor (8 ps of extra delay instead of 30 to 40 ps, but a control range of 0.6 to 1.1 V with little headroom for the EPD pump at slow_hot). The two forward gates into the specified pump loads take 80 to 110 ps at typ, and the 0.4 mW budget is about 170 fF switched per cycle, of which the outputs' loads are 30 fF, so smaller gates are slower still. The committed cell is unchanged.
 
@@ -244,7 +300,7 @@ Overshoot at 0.4 GHz read as loop gain
    The 0.4 GHz step response was first read as a loop gain of about 1.4. The formula on the line and pump figures gives 0.28 at typ, so the overshoot there has another cause, not yet found, and the ``stability`` row at 0.4 GHz stays in ``signoff/pending``.
 
 Power over the limit
-   2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, and the present detector brings it to 2.70 mW. ``pfd_epd`` (0.73 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
+   2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, the detector before this one to 2.70 mW, and the present detector, which keeps an edge that comes during a reset, to 2.88 mW (hand run through ``signoff sim``). ``pfd_epd`` (0.87 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.
@@ -292,7 +348,16 @@ EPD range short of the arbiter offset
    In five of 20 typ samples the integrator reached the end of its range without the decision flipping.
 
 Detector pairs stretched after enable
-   The first three detector pairs after enable come out stretched when pulses start 1.5 ns after enable, and not when they start after about 5 ns, which points to bias settling. The mismatch testbench starts its pulses late, and the loop case is open.
+   The detector's ramp bias is mirrored from ``vbp``, which is held off while ``en`` is low, and it settles about 5 ns after enable at typ. A pair that comes earlier resets in about 1.1 to 1.6 ns instead of 0.25 ns. The detector now keeps an edge that comes during such a reset (Stuck at the short-delay end after enable), so the long first reset costs pulse width and no pairing. The bias itself still settles in about 5 ns.
+
+Stuck at the short-delay end after enable
+   At 0.4 GHz the loop held ``ckout`` at 9.7% duty with ``vctrl`` at 1.15 V for the whole run at typ, with a 75% input and ``en`` rising 0.5 T before a ``ckin`` rise, and also with a 25% input and ``en`` 0.1 T or 0.9 T before a rise. Enabling during a high ``ckin`` made an edge of its own, the first pair came before the detector's bias had settled, and its 1.1 to 1.6 ns reset swallowed the next ``fb``. From then on each ``fb`` came about 0.5 ns after the ``ref`` of its own input edge, the detector paired the two and read the line as too long every cycle. The receiver now takes ``en`` only while ``ckin`` is low, and each detector side keeps an edge that comes during a reset. The three cases are rows of ``signoff/emendduty.toml`` (``benches/enable.sp``) at every corner. They lock in 21 cycles at typ, 19 at slow and 9 at fast at 48.7%, 49.6% and 50.5% (hand runs through ``signoff sim``). At slow_hot they settle at 47.95% without meeting the lock criterion, the static phase of the 0.4 GHz rows there. At typ the same enable also locks at 1.0 GHz with 40% and 50% input (22 and 21 cycles, 50.0%) and at 1.6 GHz with both input duties (32 and 31 cycles, 49.8 and 49.9%), all hand runs with ``en`` 0.5 T or 0.1 T before a rise.
+
+First drafts of the edge-keeping detector
+   Four drafts failed before the committed one. A clear of the arm gated through the side's own ready signal stopped itself half-way, so ``a`` sat at mid-rail while ``fb`` was high and fought the reset, and ``dn`` came out 40 ps wide of ``up`` at zero offset. A blocking device in the middle of the pull-down stack let the ``fb`` side's ``y`` charge an internal node during the reset, which the ``ref`` side, whose input is already low, did not, and ``dn`` was 12 ps wider. A block taken from the ramp hold ``rst`` never acted, because ``rst`` reaches only about 0.65 V, so an edge inside the reset was still cleared. With the block last in the stack the forward path was about 30 ps shorter, but ``ref`` pulses ended before ``y`` reached ground and the zero crossing moved to 13 ps at typ, and 168 pairs were lost at slow_hot.
+
+Detector testbench void at slow_hot
+   The walks of ``benches/detector.sp`` ended one period after the last pair, before that pair's pulses had ended at slow_hot, and the failed measures voided the whole run. The walks run two periods longer, and the pair measures are listed in the bench's ``may_fail``, since a lost pair is one of the figures the bench counts.
 
 Half paths enabled at a low ``vctrl`` at fast
    Enabled with ``vctrl`` at 0.55 to 0.70 V, ``pulse_gen`` never releases ``ref`` and the line runs passes without requests. The mismatch testbench enables at vdd and then moves ``vctrl``. The cell fix is open.

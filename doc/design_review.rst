@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the specification and the plan. Findings 1 to 11 come from that review, 12 to 14 from a second reading of the plan, 15 to 22 and 27 from the review of the first whole-loop circuit, whose runs were read cycle by cycle, and 23 to 26 from the review of the revised plan. Each finding was worked as a concrete failing case. The column on coverage names the run that shows the fix. A run that belongs to later work (corners, extraction, control logic) is named as such, and a fix that is not yet shown is said to be open.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the specification and the plan. Findings 1 to 11 come from that review, 12 to 14 from a second reading of the plan, 15 to 22 and 27 from the review of the first whole-loop circuit, whose runs were read cycle by cycle, 23 to 26 from the review of the revised plan, and 28 from loop runs enabled at other phases of ``ckin``. Each finding was worked as a concrete failing case. The column on coverage names the run that shows the fix. A run that belongs to later work (corners, extraction, control logic) is named as such, and a fix that is not yet shown is said to be open.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The first ``ckin`` rise after enable makes a ``ref`` before any ``fb``. The detector pairs each ``fb`` with the ``ref`` of its own cycle and drives the line shorter while it is already at the short end, so lock never comes.
      - blocks every loop row
      - The ``ref`` set pulse is gated by the ``refok`` latch, which is cleared by ``en`` and set by the first ``fb``, so ``fb[n]`` always meets ``ref[n+1]``.
-     - ``lock`` row at typ, 0.4 and 1.6 GHz (CI). Enable over four ``ckin`` phases and the other corners are open.
+     - ``lock`` rows at both frequencies (CI). ``enable_lock`` and ``enable_duty`` rows at three ``ckin`` phases, 0.4 GHz, every corner (CI); the fourth phase is the ``loop`` enable. At 1.0 and 1.6 GHz the enable phases are hand runs at typ.
    * - 2
      - After the period step at 0.4 GHz the two passes exceed T, the next set relaunches the line and aborts pass two.
      - blocks ``stability`` at 0.4 GHz
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 15
      - The first detector added 76 ps of its own to the phase it measured, and its ``up`` and ``dn`` pulses were 183 and 296 ps wide.
      - blocks every loop row
-     - A plain edge-triggered tri-state detector with matched paths. The forward paths match within 1.3 ps, but the reset is 228 ps at typ and 331 ps at slow_hot, against 110 and 180 ps, and ``fb`` edges are lost at slow_hot, so the fix is not complete.
+     - A plain edge-triggered tri-state detector with matched paths. The forward paths match within 1.1 ps at typ, but the reset is 252 ps at typ and 419 ps at slow_hot, against 110 and 180 ps, and at slow_hot the detector is busy for longer than the 1.6 GHz period, so the fix is not complete.
      - ``benches/detector.sp`` at typ and slow_hot
    * - 16
      - An ``up`` pulse was lost, the line outlasted the period, a launch that found the line busy was dropped and the loop stuck near ``vctrl`` = 0.2 V.
@@ -147,3 +147,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - blocks ``duty`` and ``lock``
      - No kill device moves charge on ``vctrl`` while both switches are off.
      - ``benches/pump.sp`` (idle current from 0.2 V to vdd)
+   * - 28
+     - Enabling during a high ``ckin``, or a slow first reset, lost an ``fb``, and the loop stuck at the short end (9.7%, typ, 0.4 GHz).
+     - blocks ``lock``
+     - ``en`` acts only while ``ckin`` is low, and a detector side keeps an edge arriving during a reset.
+     - ``enable`` rows (CI); ``kept_dn_ps``

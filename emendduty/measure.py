@@ -13,7 +13,7 @@ FAILED = 1e6
 MEASURED = 16
 SKIPPED = 2
 CLOCKS = ("v(ckin)", "v(ckout)", "v(vdd)")
-REQUIRED = {"loop": (*CLOCKS, "v(en)", "i(vsup)"), "capture": CLOCKS}
+REQUIRED = {"loop": (*CLOCKS, "v(en)", "i(vsup)"), "capture": CLOCKS, "enable": (*CLOCKS, "v(en)")}
 
 
 class Edges:
@@ -112,14 +112,7 @@ def loop_figures(data):
     jitter = math.nan if cycles is None else np.sqrt(np.mean(np.diff(edges.out_high[cycles]) ** 2))
     figures.append(("jitter_ps", 1e12 * jitter))
 
-    # lock
-    lock = None
-    enable = waveform.crossings(data["time"], data["v(en)"], edges.level)
-    start = edges.time[0] if data["v(en)"][0] > edges.level else (enable[0] if enable.size else math.inf)
-    if low is not None:
-        first = int(np.searchsorted(edges.in_rise, start))
-        lock = waveform.lock_cycle(edges.in_rise, edges.out_rise, edges.out_duty, first, low[1])
-    figures.append(("lock_cycles", math.nan if lock is None else lock))
+    figures.append(("lock_cycles", lock_cycles(edges, data["v(en)"], low)))
 
     # period step
     # the error is taken from its locked value before the step, so a static duty offset does not read as overshoot
@@ -140,6 +133,24 @@ def loop_figures(data):
     return figures
 
 
+def lock_cycles(edges, enable, segment):
+    """Input cycles from the first input rise after enable to lock, held up to the end of segment."""
+    if segment is None:
+        return math.nan
+    rise = waveform.crossings(edges.time, enable, edges.level)
+    start = edges.time[0] if enable[0] > edges.level else (rise[0] if rise.size else math.inf)
+    first = int(np.searchsorted(edges.in_rise, start))
+    lock = waveform.lock_cycle(edges.in_rise, edges.out_rise, edges.out_duty, first, segment[1])
+    return math.nan if lock is None else lock
+
+
+def enable_figures(data):
+    edges = Edges(data)
+    last = edges.segments[-1] if edges.segments else None
+    return [("lock_cycles", lock_cycles(edges, data["v(en)"], last)), ("duty_pct", edges.duty(last)),
+            ("duty_worst_pct", edges.worst_duty(last))]
+
+
 def capture_figures(data):
     edges = Edges(data)
     narrow, wide, _ = edges.phases()
@@ -147,12 +158,12 @@ def capture_figures(data):
             ("duty_worst_pct", edges.worst_duty(narrow)), ("duty_worst_pct", edges.worst_duty(wide))]
 
 
-FIGURES = {"loop": loop_figures, "capture": capture_figures}
+FIGURES = {"loop": loop_figures, "capture": capture_figures, "enable": enable_figures}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m emendduty.measure",
-                                     description="Print the duty and edge figures of a loop or capture testbench run.")
+                                     description="Print the duty, lock and edge figures of a loop, capture or enable testbench run.")
     parser.add_argument("bench", choices=FIGURES)
     parser.add_argument("file", nargs="?", help="wrdata file, by default BENCH.txt in $SIGNOFF_DIR")
     options = parser.parse_args(arguments)

@@ -161,6 +161,53 @@ def test_capture_figures(tmp_path, capsys):
     assert found["duty_pct"] == pytest.approx([50, 50], abs=1e-3)
 
 
+# enable
+
+def enable_run(locked_from=25, locked_duty=0.5, stuck_duty=0.1, cycles=170, enabled=3.5):
+    """An enable run at 0.4 GHz whose output holds stuck_duty until cycle locked_from, then locked_duty."""
+    period = 1 / 0.4e9
+    rises = 100e-12 + period * np.arange(cycles)
+    cycle = np.arange(cycles)
+    first = int(np.ceil(enabled))
+    highs = np.where(cycle < locked_from, stuck_duty, locked_duty) * period
+    out_rises = (rises + DELAY)[first:]
+    columns = waves(rises, rises + 0.75 * period, out_rises, out_rises + highs[first:], 100e-12 + enabled * period)
+    return {name: values for name, values in columns.items() if name != "i(vsup)"}
+
+
+def test_enable_figures(tmp_path, capsys):
+    path = tmp_path / "enable.txt"
+    write_wrdata(path, enable_run(locked_from=25, locked_duty=0.49))
+
+    assert measure.main(["enable", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["lock_cycles"] == [25 - 4]
+    assert found["duty_pct"] == pytest.approx([49], abs=1e-3)
+    assert found["duty_worst_pct"] == pytest.approx([49], abs=1e-3)
+
+
+def test_stuck_enable_reads_failed(tmp_path, capsys):
+    path = tmp_path / "enable.txt"
+    write_wrdata(path, enable_run(locked_from=1000))
+
+    assert measure.main(["enable", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["lock_cycles"] == [1e6]
+    assert found["duty_pct"] == pytest.approx([10], abs=1e-3)
+
+
+def test_enable_without_en_column_prints_no_figure(tmp_path):
+    columns = enable_run()
+    del columns["v(en)"]
+    path = tmp_path / "enable.txt"
+    write_wrdata(path, columns)
+
+    done = run(["enable", str(path)])
+    assert done.returncode != 0
+    assert "= " not in done.stdout
+    assert "no column v(en)" in done.stderr
+
+
 # bad input
 
 @pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "backwards.txt", "one_row.txt", "absent.txt"])

@@ -46,7 +46,7 @@ While designing, one testbench runs at one corner with `make sim BENCH=loop CORN
 | Port | Direction | Function |
 |---|---|---|
 | `ckin` | in | clock, 25% to 75% duty, 0.4 to 1.6 GHz |
-| `en` | in | enable, active high; low clears the request and the latch, parks `vctrl` at the short-delay end and keeps `ckout` low |
+| `en` | in | enable, active high, taken by the receiver only while `ckin` is low; low clears the request and the latch, parks `vctrl` at the short-delay end and keeps `ckout` low |
 | `ibias` | in | 20 uA bias current into the pin |
 | `ckout` | out | corrected clock, drives 50 fF and one kit inverter |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
@@ -59,12 +59,13 @@ CPU times are for one run at typ on this machine, from hand runs through `signof
 |---|---|---|
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 5 minutes at 1.6 GHz and 7 minutes at 0.4 GHz |
 | `capture` | whole circuit, 10% then 90% input | about 1 minute at 1.6 GHz |
+| `enable` | whole circuit, 120 input cycles at 0.4 GHz, `en` rising at a set phase of `ckin` | about 4 minutes |
 | `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 2 minutes a sample at typ, 5 s at slow, where the trim stops at once |
 | `shortloop` | whole circuit, 40 input cycles from `vctrl` near the lock point, for bring-up | about 1 minute |
 | `halves` | `pulse_gen`, `delay_line` and `out_driver` in open loop at the short end, the shortest half term by term | under 1 minute |
 | `line` | pass time and Kdl against `vctrl`, and the lock points at 0.4 and 1.6 GHz | 1 to 2 minutes |
 | `pump` | pump currents and mismatch against `vctrl`, idle current, one 2.2 ns `dn` pulse | under 1 minute |
-| `detector` | `up` minus `dn` width against input offset, reset width, EPD range and step, lost pairs, output levels | about 3 minutes |
+| `detector` | `up` minus `dn` width against input offset, reset width, EPD range and step, lost pairs, an `fb` edge kept through a reset, output levels | about 3 minutes |
 
 ## Layout of the repository
 
