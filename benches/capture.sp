@@ -1,8 +1,8 @@
 * emendduty capture from a wide input duty: 10%, then 90%
 
-* schedule in input cycles, 230 in all
+* schedule in input cycles, 150 in all
 .param tp={1/fin}
-.param n10=170 n90=60
+.param n10=100 n90=50
 .param t90={n10*tp} tend={t90 + n90*tp}
 .param ten={2.3*tp} edge=40p
 

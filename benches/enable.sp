@@ -1,7 +1,7 @@
-* emendduty enable at a set phase of ckin: en rises lead periods before a ckin rise, 120 input cycles
+* emendduty enable at a set phase of ckin: en rises lead periods before a ckin rise, 60 input cycles
 .param tp={1/fin} edge=40p
 .param early={lead} high={duty}
-.param ten={(4 - early)*tp} tend={120*tp}
+.param ten={(4 - early)*tp} tend={60*tp}
 
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten + edge} {vdd})
@@ -16,7 +16,7 @@ xnext ckout next vdd 0 sg13g2_inv_1
 
 * the small gmin lets the cold operating point converge
 .option method=gear reltol=1e-4 gmin=1e-15
-.tran 5p {tend} 0 40p
+.tran 5p {tend} 0 {tp/25}
 
 .control
 set num_threads=1

@@ -59,70 +59,61 @@ Four designs were tried for the short end. Each figure is the high half at ``vct
 3. One node as a dynamic inverter on a single launch node with a latched pass flag: 244 ps from launch to launch, for the same reason, with the launch node carrying the precharge, the evaluate switch, the set device and the flag latch.
 4. Two timing nodes used in turn on one starved device, each restored during the other pass, with a stop switch that opens a node one gate after its end: the high half of ``ckout`` is 161 ps at typ, 245 ps at slow, 246 ps at slow_hot and 112 ps at fast, and the 1.6 GHz lock points fall at 0.64 V (typ), 0.80 V (slow), 0.75 V (slow_hot) and 0.59 V (fast). This meets the speed goals, but the loop built on it did not meet ``duty_typ`` in the time available: with equal ``ref`` and ``fb`` tails it locked at 46.9% at typ and 1.6 GHz, because the passes settle 26 to 33 ps short of the period. At 0.4 GHz a pass one that started while pass two still ran absorbed the set of pass two, so one ``fb`` was lost, the detector's pairing flipped and the loop parked at the short end (7.1%). Gating pass one on the end of pass two fixes the lost pass, but with it and a ``ref`` tail two inverters longer the loop did not lock at 1.6 GHz (32%). The two nodes also start from different tail voltages after an idle gap, so an open-loop pass one is shorter than pass two by up to 550 ps at 0.5 V and 0.4 GHz (a direct ngspice run of the half-path deck with the typ models, not through ``signoff sim``). This design is not committed, and the 1.6 GHz rows at slow and slow_hot stay in ``signoff/pending``.
 
-Loop figures at typ
--------------------
+Loop figures
+------------
 
-The whole loop (``benches/loop.sp``, 290 input cycles) at typ was run through ``signoff sim`` on the cells of this commit, before the CI run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - 0.4 GHz
-     - 1.6 GHz
-   * - duty at 25% and 75% input (%)
-     - 48.80
-     - 49.93 to 50.15
-   * - lock (input cycles)
-     - 19
-     - 30
-   * - edge delay difference (ps)
-     - 0.03
-     - 6.2
-   * - overshoot after the 5% step (%)
-     - not measured (1e6)
-     - 5.4
-   * - power (mW)
-     - 0.81
-     - 2.70
-
-The CI run of commit 230fc1c, on the same cells with the testbenches run at ``gmin=1e-15``, gave the same figures at typ (overshoot 5.8% at 1.6 GHz), and at the other corners:
+The whole loop (``benches/loop.sp``, 290 input cycles) in the CI run of commit CI_COMMIT, on the schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and frequency
-     - duty (%)
+     - duty at 25% and 75% input (%)
      - lock (cycles)
+     - edge delay difference (ps)
      - overshoot (%)
+   * - typ, 0.4 GHz
+     - 48.66 to 48.76
+     - 21
+     - 0.16
+     - not measured (1e6)
+   * - typ, 1.6 GHz
+     - 49.88 to 49.95
+     - 30
+     - 4.7
+     - 5.6
    * - fast, 0.4 GHz
-     - 50.49
+     - 50.43 to 50.45
      - 9
-     - 19.6
+     - 0.24
+     - 8.4
    * - fast, 1.6 GHz
-     - 50.48 to 50.53
-     - 23
-     - 2.4
+     - 50.46 to 50.48
+     - 21
+     - 0.43
+     - 4.3
    * - slow, 0.4 GHz
-     - 49.30 to 49.54
-     - 20
-     - 40.4
+     - 49.31 to 49.47
+     - 19
+     - 6.4
+     - 58.5
    * - slow, 1.6 GHz
-     - 30.8
-     - no lock (1e6)
+     - 49.75 at 25%, none at 75% (1e6)
+     - 166, over the limit
+     - not measured
      - not measured (1e6)
    * - slow_hot, 0.4 GHz
-     - 48.08
+     - 47.92 to 47.94
      - no lock (1e6)
+     - 0.35
      - not measured (1e6)
    * - slow_hot, 1.6 GHz
-     - 30.8
+     - 30.8 at 25%, none at 75% (1e6)
      - no lock (1e6)
+     - not measured
      - not measured (1e6)
 
-The edge delay difference is 0.36 ps at fast and 1.6 GHz. At slow and 0.4 GHz it is 15.8 ps.
-
-With the arbiter inputs of the EPD exchanged (the planted fault) the same runs give 48.80% and 48.14%, so the EPD moves the 1.6 GHz duty by about 1.9 points.
+Power at typ and 1.6 GHz is 2.88 mW. With the arbiter inputs of the EPD exchanged (the planted fault) the typ runs give 48.69 to 48.72% at 0.4 GHz and 47.86 to 47.87% at 1.6 GHz, so the EPD moves the 1.6 GHz duty by about 2 points. At 0.4 GHz and typ the EPD integrator stays at its mid-range level for the whole run (hand run with the integrator saved), so the fault barely moves the duty there.
 
 The loop gain was read from the response to the 5% period step in earlier runs of the same loop with a previous draft of the detector: k is 0.15 to 0.3 at 1.6 GHz and about 1.4 at 0.4 GHz, where the phase error went -107 ps, +60 ps, +37 ps against a locked +17 ps. The line current is in weak inversion at the 0.4 GHz lock point and the pump current tracks it one to one, so k there is above the 0.5 limit.
 

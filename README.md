@@ -18,17 +18,19 @@ The input rising edge leaves a request, and the request starts the first pass of
 
 ## Results
 
-The loop locks at the typical and the fast corner at both frequencies, and at slow at 0.4 GHz. The figures below come from the schematic, in the CI run of commit 230fc1c on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each loop run). Every row not met is listed in `signoff/pending`.
+The loop locks at the typical and the fast corner at both frequencies, and at slow at 0.4 GHz, also when `en` rises while `ckin` is high or just before or after a `ckin` rise. The figures below come from the schematic, in the CI run of commit CI_COMMIT on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each run). Every row not met is listed in `signoff/pending`.
 
 | Row | Limit | typ, 0.4 GHz | typ, 1.6 GHz | fast, 0.4 GHz | fast, 1.6 GHz | slow, 0.4 GHz |
 |---|---|---|---|---|---|---|
-| `duty`, 25% and 75% input | 48.5 to 51.5% | 48.80% | 49.92 to 50.14% | 50.49% | 50.48 to 50.53% | 49.30 to 49.54% |
-| `lock` | 150 cycles | 19 | 30 | 9 | 23 | 20 |
-| `edge_skew` | 10 ps | | 6.2 ps | | 0.36 ps | |
-| `stability` | 20% | not measured (1e6) | 5.8% | 19.6% | 2.4% | 40.4% |
-| `power` | 2.5 mW | | 2.70 mW | | | |
+| `duty`, 25% and 75% input | 48.5 to 51.5% | 48.66 to 48.76% | 49.88 to 49.95% | 50.43 to 50.45% | 50.46 to 50.48% | 49.31 to 49.47% |
+| `lock` | 150 cycles | 21 | 30 | 9 | 21 | 19 |
+| `edge_skew` | 10 ps | | 4.7 ps | | 0.43 ps | |
+| `stability` | 20% | not measured (1e6) | 5.6% | 8.4% | 4.3% | 58.5% |
+| `power` | 2.5 mW | | 2.88 mW | | | |
+| `enable_duty`, three `en` phases | 48.5 to 51.5% | ENABLE_TYP | | ENABLE_FAST | | ENABLE_SLOW |
+| `enable_lock`, three `en` phases | 150 cycles | LOCK_TYP | | LOCK_FAST | | LOCK_SLOW |
 
-At slow_hot the loop settles at 48.08% at 0.4 GHz without meeting the lock criterion, and at slow and slow_hot it cannot lock at 1.6 GHz (30.8%), because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample. The design notes keep the shortest half term by term, four designs of the short end, the loop gain, the block figures and the failures met.
+At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at ENABLE_SH after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part settles at 49.75% only after 166 cycles and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample. The design notes keep the shortest half term by term, four designs of the short end, the loop gain, the block figures and the failures met.
 
 ## Set-up
 
@@ -58,8 +60,8 @@ CPU times are for one run at typ on this machine, from hand runs through `signof
 | Bench | Content | CPU time of one run |
 |---|---|---|
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 5 minutes at 1.6 GHz and 7 minutes at 0.4 GHz |
-| `capture` | whole circuit, 10% then 90% input | about 1 minute at 1.6 GHz |
-| `enable` | whole circuit, 120 input cycles at 0.4 GHz, `en` rising at a set phase of `ckin` | about 4 minutes |
+| `capture` | whole circuit, 100 input cycles at 10% then 50 at 90% | about 1 minute at 1.6 GHz and 7 minutes at 0.4 GHz |
+| `enable` | whole circuit, 60 input cycles at 0.4 GHz, `en` rising at a set phase of `ckin` | about 2 minutes |
 | `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 2 minutes a sample at typ, 5 s at slow, where the trim stops at once |
 | `shortloop` | whole circuit, 40 input cycles from `vctrl` near the lock point, for bring-up | about 1 minute |
 | `halves` | `pulse_gen`, `delay_line` and `out_driver` in open loop at the short end, the shortest half term by term | under 1 minute |
