@@ -16,7 +16,7 @@ xnext ckout next vdd 0 sg13g2_inv_1
 
 * the small gmin lets the cold operating point converge
 .option method=gear reltol=1e-4 gmin=1e-15
-.tran 5p {tend} 0 {tp/25}
+.tran 5p {tend} 0 40p
 
 .control
 set num_threads=1

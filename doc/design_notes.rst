@@ -17,7 +17,7 @@ The high half runs from the set of ``q`` by ``launch1`` to its clear by ``launch
 Shortest half
 -------------
 
-Each term is one event to the next at ``vctrl`` = vdd, from the half-path testbench ``benches/halves.sp`` (``pulse_gen``, ``delay_line`` and ``out_driver`` in open loop at 1.6 GHz, 25% input). Figures in ps.
+Each term is one event to the next at ``vctrl`` = vdd, from the half-path testbench ``benches/halves.sp`` (``pulse_gen``, ``delay_line`` and ``out_driver`` in open loop at 1.6 GHz, 25% input). Figures in ps. A rerun through ``signoff sim`` at typ and slow_hot with the enable latch in ``pulse_gen`` gave the same figures within 1 ps.
 
 .. list-table::
    :header-rows: 1
