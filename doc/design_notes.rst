@@ -62,7 +62,7 @@ Four designs were tried for the short end. Each figure is the high half at ``vct
 Loop figures
 ------------
 
-The whole loop (``benches/loop.sp``, 290 input cycles) in the CI run of commit CI_COMMIT, on the schematic:
+The whole loop (``benches/loop.sp``, 290 input cycles) in the CI run of commit 4cbdf67, on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ Mismatch
 
 ``benches/mismatch.sp`` holds both testbenches of the mismatch row in one deck. The half paths (``pulse_gen``, ``delay_line`` and ``out_driver``, with the detector's input devices as loads on ``ref`` and ``fb``) are trimmed on ``vctrl`` by a false-position search of up to seven runs until the ``fb`` of the fourth input edge meets its ``ref``, and t_high - t_low is interpolated to zero offset. The pump and both detectors (``pfd_epd`` and ``charge_pump`` with its own capacitor) run 100 cycles in a closed loop whose ``fb`` delay the testbench takes from the filtered ``vctrl`` at a loop gain of about 0.2, and the static phase is averaged between reversals of the EPD. The figure is 100 (t_high - t_low + phase) / 2T, with a late ``fb`` counted as a longer high half.
 
-At typ with 20 samples, ``vtrim`` is 0.779 to 0.806 V, t_high - t_low is +0.32 points (sigma 0.52, about 6.5 ps against the 4 ps target), the static phase is -6.5 ps (sigma 4.9 ps against 3.5 ps) in the 16 samples where the EPD settled, and the duty error is -0.19 points with a sigma of 0.79, so mean and 3 sigma run from -2.57 to +2.19 points. At slow no sample can be trimmed, because with ``vctrl`` at vdd the passes already end 32 to 201 ps after ``ref``, and every figure prints 1e6. One sample takes about 113 s of CPU at typ and 5 s at slow. These runs were made through ``signoff sim`` on the cells of this commit.
+At typ with 20 samples, ``vtrim`` is 0.779 to 0.806 V, t_high - t_low is +0.32 points (sigma 0.52, about 6.5 ps against the 4 ps target), the static phase is -6.5 ps (sigma 4.9 ps against 3.5 ps) in the 16 samples where the EPD settled, and the duty error is -0.19 points with a sigma of 0.79, so mean and 3 sigma run from -2.57 to +2.19 points. At slow no sample can be trimmed, because with ``vctrl`` at vdd the passes already end 32 to 201 ps after ``ref``, and every figure prints 1e6. One sample takes about 113 s of CPU at typ and 5 s at slow. These runs were made through ``signoff sim`` with the detector before the present one (Detector), and the typ samples have not been repeated since.
 
 Detector
 --------
@@ -342,7 +342,7 @@ Detector pairs stretched after enable
    The detector's ramp bias is mirrored from ``vbp``, which is held off while ``en`` is low, and it settles about 5 ns after enable at typ. A pair that comes earlier resets in about 1.1 to 1.6 ns instead of 0.25 ns. The detector now keeps an edge that comes during such a reset (Stuck at the short-delay end after enable), so the long first reset costs pulse width and no pairing. The bias itself still settles in about 5 ns.
 
 Stuck at the short-delay end after enable
-   At 0.4 GHz the loop held ``ckout`` at 9.7% duty with ``vctrl`` at 1.15 V for the whole run at typ, with a 75% input and ``en`` rising 0.5 T before a ``ckin`` rise, and also with a 25% input and ``en`` 0.1 T or 0.9 T before a rise. Enabling during a high ``ckin`` made an edge of its own, the first pair came before the detector's bias had settled, and its 1.1 to 1.6 ns reset swallowed the next ``fb``. From then on each ``fb`` came about 0.5 ns after the ``ref`` of its own input edge, the detector paired the two and read the line as too long every cycle. The receiver now takes ``en`` only while ``ckin`` is low, and each detector side keeps an edge that comes during a reset. The three cases are rows of ``signoff/emendduty.toml`` (``benches/enable.sp``) at every corner. They lock in 21 cycles at typ, 19 at slow and 9 at fast at 48.7%, 49.6% and 50.5% (hand runs through ``signoff sim``). At slow_hot they settle at 47.95% without meeting the lock criterion, the static phase of the 0.4 GHz rows there. At typ the same enable also locks at 1.0 GHz with 40% and 50% input (22 and 21 cycles, 50.0%) and at 1.6 GHz with both input duties (32 and 31 cycles, 49.8 and 49.9%), all hand runs with ``en`` 0.5 T or 0.1 T before a rise.
+   At 0.4 GHz the loop held ``ckout`` at 9.7% duty with ``vctrl`` at 1.15 V for the whole run at typ, with a 75% input and ``en`` rising 0.5 T before a ``ckin`` rise, and also with a 25% input and ``en`` 0.1 T or 0.9 T before a rise. Enabling during a high ``ckin`` made an edge of its own, the first pair came before the detector's bias had settled, and its 1.1 to 1.6 ns reset swallowed the next ``fb``. From then on each ``fb`` came about 0.5 ns after the ``ref`` of its own input edge, the detector paired the two and read the line as too long every cycle. The receiver now takes ``en`` only while ``ckin`` is low, and each detector side keeps an edge that comes during a reset. The three cases are rows of ``signoff/emendduty.toml`` (``benches/enable.sp``) at every corner. In the CI run of 4cbdf67 they lock in 20 to 21 cycles at typ, 19 at slow and 9 at fast, at 48.72 to 48.75%, 49.17 to 49.18% and 50.42 to 50.47%. At slow_hot they settle at 47.84 to 47.94% without meeting the lock criterion, the static phase of the 0.4 GHz rows there. The testbench runs 60 input cycles to hold the CI time, so it shows lock within about 38 cycles. At ff, 1.32 V and 85 C, a crossing outside the CI corners, the 75% case settles at 51.67%, just above the duty limit (a direct ngspice run of the 170-cycle form of the testbench with ff transistors and typical passives, not through ``signoff sim``). At typ the same enable also locks at 1.0 GHz with 40% and 50% input (22 and 21 cycles, 50.0%) and at 1.6 GHz with both input duties (32 and 31 cycles, 49.8 and 49.9%), all hand runs with ``en`` 0.5 T or 0.1 T before a rise.
 
 First drafts of the edge-keeping detector
    Four drafts failed before the committed one. A clear of the arm gated through the side's own ready signal stopped itself half-way, so ``a`` sat at mid-rail while ``fb`` was high and fought the reset, and ``dn`` came out 40 ps wide of ``up`` at zero offset. A blocking device in the middle of the pull-down stack let the ``fb`` side's ``y`` charge an internal node during the reset, which the ``ref`` side, whose input is already low, did not, and ``dn`` was 12 ps wider. A block taken from the ramp hold ``rst`` never acted, because ``rst`` reaches only about 0.65 V, so an edge inside the reset was still cleared. With the block last in the stack the forward path was about 30 ps shorter, but ``ref`` pulses ended before ``y`` reached ground and the zero crossing moved to 13 ps at typ, and 168 pairs were lost at slow_hot.

@@ -18,7 +18,7 @@ The input rising edge leaves a request, and the request starts the first pass of
 
 ## Results
 
-The loop locks at the typical and the fast corner at both frequencies, and at slow at 0.4 GHz, also when `en` rises while `ckin` is high or just before or after a `ckin` rise. The figures below come from the schematic, in the CI run of commit CI_COMMIT on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each run). Every row not met is listed in `signoff/pending`.
+The loop locks at the typical and the fast corner at both frequencies, and at slow at 0.4 GHz, also when `en` rises while `ckin` is high or just before or after a `ckin` rise. The figures below come from the schematic, in the CI run of commit 4cbdf67 on this machine (`build/signoff/emendduty/report.json` and the `post.log` of each run). Every row not met is listed in `signoff/pending`.
 
 | Row | Limit | typ, 0.4 GHz | typ, 1.6 GHz | fast, 0.4 GHz | fast, 1.6 GHz | slow, 0.4 GHz |
 |---|---|---|---|---|---|---|
@@ -27,10 +27,10 @@ The loop locks at the typical and the fast corner at both frequencies, and at sl
 | `edge_skew` | 10 ps | | 4.7 ps | | 0.43 ps | |
 | `stability` | 20% | not measured (1e6) | 5.6% | 8.4% | 4.3% | 58.5% |
 | `power` | 2.5 mW | | 2.88 mW | | | |
-| `enable_duty`, three `en` phases | 48.5 to 51.5% | ENABLE_TYP | | ENABLE_FAST | | ENABLE_SLOW |
-| `enable_lock`, three `en` phases | 150 cycles | LOCK_TYP | | LOCK_FAST | | LOCK_SLOW |
+| `enable_duty`, three `en` phases | 48.5 to 51.5% | 48.72 to 48.75% | | 50.42 to 50.47% | | 49.17 to 49.18% |
+| `enable_lock`, three `en` phases | 150 cycles | 20 to 21 | | 9 | | 19 |
 
-At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at ENABLE_SH after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part settles at 49.75% only after 166 cycles and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample. The design notes keep the shortest half term by term, four designs of the short end, the loop gain, the block figures and the failures met.
+At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at 47.84 to 47.94% after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part reads 49.75% over its last 16 cycles but meets the lock criterion only from cycle 166, and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample. The design notes keep the shortest half term by term, four designs of the short end, the loop gain, the block figures and the failures met.
 
 ## Set-up
 
@@ -55,7 +55,7 @@ While designing, one testbench runs at one corner with `make sim BENCH=loop CORN
 
 ## Testbenches
 
-CPU times are for one run at typ on this machine, from hand runs through `signoff sim`. A whole `.ci/run` took 1180 s of wall time and 84 minutes of CPU on 8 cores (CI run of 230fc1c), and it prints both at its end.
+CPU times are for one run at typ on this machine, from hand runs through `signoff sim`. A whole `.ci/run` took 1621 s of wall time and 132 minutes of CPU on 8 cores (CI run of 4cbdf67), and it prints both at its end.
 
 | Bench | Content | CPU time of one run |
 |---|---|---|
