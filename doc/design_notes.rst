@@ -59,6 +59,48 @@ Four designs were tried for the short end. Each figure is the high half at ``vct
 3. One node as a dynamic inverter on a single launch node with a latched pass flag: 244 ps from launch to launch, for the same reason, with the launch node carrying the precharge, the evaluate switch, the set device and the flag latch.
 4. Two timing nodes used in turn on one starved device, each restored during the other pass, with a stop switch that opens a node one gate after its end: the high half of ``ckout`` is 161 ps at typ, 245 ps at slow, 246 ps at slow_hot and 112 ps at fast, and the 1.6 GHz lock points fall at 0.64 V (typ), 0.80 V (slow), 0.75 V (slow_hot) and 0.59 V (fast). This meets the speed goals, but the loop built on it did not meet ``duty_typ`` in the time available: with equal ``ref`` and ``fb`` tails it locked at 46.9% at typ and 1.6 GHz, because the passes settle 26 to 33 ps short of the period. At 0.4 GHz a pass one that started while pass two still ran absorbed the set of pass two, so one ``fb`` was lost, the detector's pairing flipped and the loop parked at the short end (7.1%). Gating pass one on the end of pass two fixes the lost pass, but with it and a ``ref`` tail two inverters longer the loop did not lock at 1.6 GHz (32%). The two nodes also start from different tail voltages after an idle gap, so an open-loop pass one is shorter than pass two by up to 550 ps at 0.5 V and 0.4 GHz (a direct ngspice run of the half-path deck with the typ models, not through ``signoff sim``). This design is not committed, and the 1.6 GHz rows at slow and slow_hot stay in ``signoff/pending``.
 
+Typical transistors at 1.08 V
+-----------------------------
+
+With typical transistors at 1.08 V the high half of ``q`` at ``vctrl`` = vdd is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The 1.6 GHz lock point would sit at ``vctrl`` near vdd, where the pass barely moves with ``vctrl`` (129 ps/V at vdd against 7600 ps/V at the 0.4 GHz lock point, ``benches/line.sp`` run directly in ngspice) and the up source is left almost no drain voltage, so the loop slips cycles. Its terms at tt, 1.08 V, -20 C are 96 ps of precharge, 55 ps of release, 79 ps of ramp, 60 ps of relaunch and 71 ps of clear, against 48 ps of set. Every term grows by about a quarter from 1.2 V.
+
+Eight changes of the short end were tried for this case on copies of the cells. Each figure is the high half of ``q`` at ``vctrl`` = vdd, 1.6 GHz and 25% input, from direct ngspice runs of the half-path testbench (``benches/halves.sp``, or a copy with the changed ports), with typical models on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt, 1.08 V, -20 C (ps)
+     - typ (ps)
+   * - committed line
+     - 313.2
+     - 246.4
+   * - starved device 4 um and evaluate switch 5 um
+     - 306.7
+     - 241.6
+   * - starved device 6 um and evaluate switch 8 um
+     - 317.1
+     - 250.3
+   * - end detector pmos 6 um, for a higher threshold
+     - 306.5
+     - 241.3
+   * - end detector 2.5 um and 2 um
+     - 323.1
+     - 255.9
+   * - ``launch1`` also ended by the rise of ``q``
+     - 323.8
+     - 255.4
+   * - line restored from ``done`` itself through a NAND with a launch held by ``q``, and ``q`` cleared from ``done``
+     - 361.0
+     - 291.2
+   * - ``q`` cleared from ``done`` through a stack with the delayed flag ``d3``
+     - 525.8
+     - 278.1
+
+A larger starved device or detector adds as much capacitance to the ramp as it adds current. A line of one timing node must restore its ramp between the two passes, which puts three gate transitions in series with each half. The self-restored line kept them in series and added its launch gate ahead of them (450 ps at slow_hot). Clearing ``q`` straight from ``done`` needs a flag that rises only after the first restore, and ``d3`` comes too late at the short end. With it the 40-cycle loop at typ and 1.6 GHz (``benches/shortloop.sp``, run directly in ngspice) settled at 41.7% against 47.2% for the committed cells. Hiding the restore needs launches taken from the edges of ``q`` with the restore finished before the next launch, or the two-node line of the list above. Neither is built, so the 1.6 GHz rows with typical transistors at 1.08 V and the rail-sag rows stay in ``signoff/pending``.
+
+In hand runs through ``signoff sim`` on the committed cells, the loop at 1.6 GHz with typical transistors at 1.08 V gives a worst cycle of 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock. The rail-sag testbench (``benches/sag.sp``, typ, 1.6 GHz, 25% input) locks at 1.2 V and then loses lock while the rail is at 1.08 V. Its worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps. The loop locks again once the rail is back, from input cycle 215 after the 20 ns sag and from cycle 156 after the 1 ns sag, counted from enable.
+
 Loop figures
 ------------
 
@@ -292,6 +334,9 @@ Overshoot at 0.4 GHz read as loop gain
 
 Power over the limit
    2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, the detector before this one to 2.70 mW, and the present detector, which keeps an edge that comes during a reset, to 2.88 mW (hand run through ``signoff sim``). ``pfd_epd`` (0.87 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
+
+No lock at 1.6 GHz on a 1.08 V rail with typical transistors
+   The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half leaves about 2 ps of the 1.6 GHz half period. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of eight changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the specification and the plan. Findings 1 to 11 come from that review, 12 to 14 from a second reading of the plan, 15 to 22 and 27 from the review of the first whole-loop circuit, whose runs were read cycle by cycle, 23 to 26 from the review of the revised plan, and 28 from loop runs enabled at other phases of ``ckin``. Each finding was worked as a concrete failing case. The column on coverage names the run that shows the fix. A run that belongs to later work (corners, extraction, control logic) is named as such, and a fix that is not yet shown is said to be open.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the specification and the plan. Findings 1 to 11 come from that review, 12 to 14 from a second reading of the plan, 15 to 22 and 27 from the review of the first whole-loop circuit, whose runs were read cycle by cycle, 23 to 26 from the review of the revised plan, 28 from loop runs enabled at other phases of ``ckin``, and 29 from loop runs with typical transistors on a low or sagging rail. Each finding was worked as a concrete failing case. The column on coverage names the run that shows the fix. A run that belongs to later work (corners, extraction, control logic) is named as such, and a fix that is not yet shown is said to be open.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - blocks ``lock``
      - ``en`` acts only while ``ckin`` is low, and a detector side keeps an edge arriving during a reset.
      - ``enable`` rows (CI); ``kept_dn_ps``
+   * - 29
+     - With typical transistors at 1.08 V the 1.6 GHz loop does not lock, and a locked loop loses lock while the rail sags from 1.2 V.
+     - blocks ``duty`` and ``lock`` at 1.6 GHz
+     - None found. Eight changes of the short end missed the speed.
+     - ``duty_low_rail``, ``lock_low_rail`` and ``sag`` rows (CI), open

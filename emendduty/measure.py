@@ -13,7 +13,8 @@ FAILED = 1e6
 MEASURED = 16
 SKIPPED = 2
 CLOCKS = ("v(ckin)", "v(ckout)", "v(vdd)")
-REQUIRED = {"loop": (*CLOCKS, "v(en)", "i(vsup)"), "capture": CLOCKS, "enable": (*CLOCKS, "v(en)")}
+REQUIRED = {"loop": (*CLOCKS, "v(en)", "i(vsup)"), "capture": CLOCKS, "enable": (*CLOCKS, "v(en)"),
+            "sag": (*CLOCKS, "v(en)")}
 
 
 class Edges:
@@ -22,12 +23,15 @@ class Edges:
         self.vdd = data["v(vdd)"][0]
         self.level = self.vdd / 2
 
+        # edges are taken at the rail's own mid level, which moves when the rail sags
         # a small band keeps solver noise on a slow node from counting as edges
         band = 0.02 * self.vdd
-        self.in_rise = waveform.crossings(self.time, data["v(ckin)"], self.level, 1, band)
-        self.in_fall = waveform.crossings(self.time, data["v(ckin)"], self.level, -1, band)
-        self.out_rise = waveform.crossings(self.time, data["v(ckout)"], self.level, 1, band)
-        self.out_fall = waveform.crossings(self.time, data["v(ckout)"], self.level, -1, band)
+        clock_in = data["v(ckin)"] - data["v(vdd)"] / 2
+        clock_out = data["v(ckout)"] - data["v(vdd)"] / 2
+        self.in_rise = waveform.crossings(self.time, clock_in, 0.0, 1, band)
+        self.in_fall = waveform.crossings(self.time, clock_in, 0.0, -1, band)
+        self.out_rise = waveform.crossings(self.time, clock_out, 0.0, 1, band)
+        self.out_fall = waveform.crossings(self.time, clock_out, 0.0, -1, band)
 
         self.in_period = np.diff(self.in_rise)
         self.in_duty = waveform.cycle_duty(self.in_rise, self.in_fall)
@@ -151,6 +155,31 @@ def enable_figures(data):
             ("duty_worst_pct", edges.worst_duty(last))]
 
 
+def sag_figures(data):
+    """Duty at the low rail and after it, the worst cycle from the start of the sag, and lock kept from enable."""
+    edges = Edges(data)
+    rail = data["v(vdd)"]
+    last = edges.in_duty.size - 1 - SKIPPED
+    run = (0, last) if last >= MEASURED else None
+    sagged = np.flatnonzero(rail < edges.vdd - 0.01)
+    if run is None or sagged.size == 0:
+        return [("duty_pct", math.nan), ("duty_worst_pct", math.nan), ("lock_cycles", math.nan)]
+
+    # input cycles at the bottom of the sag, after it, and from its start to the end
+    bottom = np.flatnonzero(rail < rail.min() + 0.005)
+    start, back = edges.time[sagged[0]], edges.time[sagged[-1]]
+    low = (int(np.searchsorted(edges.in_rise, edges.time[bottom[0]])),
+           int(np.searchsorted(edges.in_rise, edges.time[bottom[-1]])) - 1)
+    after = (int(np.searchsorted(edges.in_rise, back)), run[1])
+    worst = math.nan
+    end = edges.in_rise[last + 1]
+    cycles = np.flatnonzero((edges.out_rise[:-1] >= start) & (edges.out_rise[:-1] < end))
+    if cycles.size:
+        worst = waveform.worst(edges.out_duty[cycles], 50.0)
+    return [("duty_pct", edges.duty(low)), ("duty_pct", edges.duty(after)), ("duty_worst_pct", worst),
+            ("lock_cycles", lock_cycles(edges, data["v(en)"], run))]
+
+
 def capture_figures(data):
     edges = Edges(data)
     narrow, wide, _ = edges.phases()
@@ -158,12 +187,12 @@ def capture_figures(data):
             ("duty_worst_pct", edges.worst_duty(narrow)), ("duty_worst_pct", edges.worst_duty(wide))]
 
 
-FIGURES = {"loop": loop_figures, "capture": capture_figures, "enable": enable_figures}
+FIGURES = {"loop": loop_figures, "capture": capture_figures, "enable": enable_figures, "sag": sag_figures}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m emendduty.measure",
-                                     description="Print the duty, lock and edge figures of a loop, capture or enable testbench run.")
+                                     description="Print the duty, lock and edge figures of a loop, capture, enable or sag testbench run.")
     parser.add_argument("bench", choices=FIGURES)
     parser.add_argument("file", nargs="?", help="wrdata file, by default BENCH.txt in $SIGNOFF_DIR")
     options = parser.parse_args(arguments)

@@ -208,6 +208,64 @@ def test_enable_without_en_column_prints_no_figure(tmp_path):
     assert "no column v(en)" in done.stderr
 
 
+# sag
+
+def sag_run(lost=(), low=1.08, frequency=1.6e9, cycles=200, enabled=4, locked_from=30):
+    """An output locked at 50% from locked_from, 40% in the lost cycles, while the rail sags in cycles 80 to 140."""
+    period = 1 / frequency
+    rises = 100e-12 + period * np.arange(cycles)
+    cycle = np.arange(cycles)
+    highs = np.where(cycle < locked_from, 0.42, 0.5) * period
+    highs[list(lost)] = 0.4 * period
+    out_rises = (rises + DELAY)[enabled:]
+    columns = waves(rises, rises + 0.25 * period, out_rises, out_rises + highs[enabled:],
+                    rises[enabled] - 0.5 * period)
+
+    # the clocks swing to the rail, which falls and comes back in 1 ns
+    corners = [rises[80], rises[80] + 1e-9, rises[140], rises[140] + 1e-9]
+    time = np.unique(np.concatenate([columns["time"], corners]))
+    rail = np.interp(time, [0.0, *corners, time[-1]], [VDD, VDD, low, low, VDD, VDD])
+    sagged = {name: np.interp(time, columns["time"], values) for name, values in columns.items() if name != "time"}
+    for name in ("v(ckin)", "v(ckout)", "v(en)"):
+        sagged[name] *= rail / VDD
+    sagged["v(vdd)"] = rail
+    del sagged["i(vsup)"]
+    return {"time": time, **sagged}
+
+
+def test_sag_figures(tmp_path, capsys):
+    path = tmp_path / "sag.txt"
+    write_wrdata(path, sag_run())
+
+    assert measure.main(["sag", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["duty_pct"] == pytest.approx([50, 50], abs=1e-3)
+    # the rail moves during an edge in the 1 ns ramps, which shifts that edge a little
+    assert found["duty_worst_pct"] == pytest.approx([50], abs=0.01)
+    assert found["lock_cycles"] == [30 - 4]
+
+
+def test_lock_lost_in_sag_reads_over_the_sag(tmp_path, capsys):
+    path = tmp_path / "sag.txt"
+    write_wrdata(path, sag_run(lost=range(100, 110)))
+
+    assert measure.main(["sag", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["duty_pct"] == pytest.approx([50, 50], abs=1e-3)
+    assert found["duty_worst_pct"] == pytest.approx([40], abs=0.01)
+    assert found["lock_cycles"] == [110 - 4]
+
+
+def test_sag_without_sag_prints_failed(tmp_path, capsys):
+    path = tmp_path / "sag.txt"
+    write_wrdata(path, sag_run(low=VDD))
+
+    assert measure.main(["sag", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["duty_pct"] == [1e6]
+    assert found["lock_cycles"] == [1e6]
+
+
 # bad input
 
 @pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "backwards.txt", "one_row.txt", "absent.txt"])

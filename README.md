@@ -1,6 +1,6 @@
 # emendduty
 
-emendduty is a hard 50% duty-cycle corrector for the half-rate forwarded clock of an SG13G2 optical-link receiver. It takes a clock of 25% to 75% duty at 0.4 to 1.6 GHz and returns 50% duty with its rising edge a fixed delay behind the input rising edge. It runs from a 1.2 V rail that may sag to 1.08 V, from -20 to 85 C, and uses `sg13_lv` devices only.
+emendduty is a hard 50% duty-cycle corrector for the half-rate forwarded clock of an SG13G2 optical-link receiver. It takes a clock of 25% to 75% duty at 0.4 to 1.6 GHz and returns 50% duty with its rising edge a fixed delay behind the input rising edge. It is specified for a 1.2 V rail that may sag to 1.08 V, from -20 to 85 C, and uses `sg13_lv` devices only. At 1.6 GHz it does not meet that rail yet: with typical transistors on a 1.08 V rail the loop does not lock, and a locked loop loses lock while the rail sags from 1.2 to 1.08 V.
 
 The input rising edge leaves a request, and the request starts the first pass of one current-starved delay line and sets the output latch. The end of that pass starts the second pass through the same stages and clears the latch. A phase-frequency detector compares the end of the second pass with a replica of the next input rising edge, and a charge pump trims the line until the two meet, so both halves take T/2 whatever the input duty. An error phase detector shifts the reset of the `dn` pump pulse, which moves the static phase error that up/down current mismatch would leave off the rising edge.
 
@@ -30,7 +30,9 @@ The loop locks at the typical and the fast corner at both frequencies, and at sl
 | `enable_duty`, three `en` phases | 48.5 to 51.5% | 48.72 to 48.75% | | 50.42 to 50.47% | | 49.17 to 49.18% |
 | `enable_lock`, three `en` phases | 150 cycles | 20 to 21 | | 9 | | 19 |
 
-At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at 47.84 to 47.94% after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part reads 49.75% over its last 16 cycles but meets the lock criterion only from cycle 166, and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample. The design notes keep the shortest half term by term, four designs of the short end, the loop gain, the block figures and the failures met.
+At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at 47.84 to 47.94% after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part reads 49.75% over its last 16 cycles but meets the lock criterion only from cycle 166, and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample.
+
+With typical transistors at 1.08 V the shortest high half is 313 ps at -20 C (`benches/halves.sp`, run directly in ngspice) against the 312.5 ps half period, so at 1.6 GHz the loop slips cycles. In hand runs through `signoff sim` on the cells of 923df84, the worst cycle is 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock (`duty_low_rail`, `lock_low_rail`). In the sag testbench, locked at 1.2 V at typ and 1.6 GHz, the worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps (`sag_duty_worst`), and lock comes back only once the rail is back, at input cycle 156 and 215 from enable (`sag_lock`). The mean duty over the last 16 cycles at the low rail and after it stays within 49.2 to 49.9% (`sag_duty`). The design notes keep the shortest half term by term, the designs of the short end tried, the loop gain, the block figures and the failures met.
 
 ## Set-up
 
@@ -62,6 +64,7 @@ CPU times are for one run at typ on this machine, from hand runs through `signof
 | `loop` | whole circuit, 290 input cycles: enable, 25%, 75%, 5% period step | about 5 minutes at 1.6 GHz and 7 minutes at 0.4 GHz |
 | `capture` | whole circuit, 100 input cycles at 10% then 50 at 90% | about 1 minute at 1.6 GHz and 7 minutes at 0.4 GHz |
 | `enable` | whole circuit, 60 input cycles at 0.4 GHz, `en` rising at a set phase of `ckin` | about 2 minutes |
+| `sag` | whole circuit at 1.6 GHz and 25% input, the rail falling from 1.2 to 1.08 V after 80 input cycles, 60 cycles there, then back | about 5 minutes |
 | `mismatch` | half paths trimmed on `vctrl` until the passes fill the period, and the pump with both detectors in a closed loop with a testbench delay | about 2 minutes a sample at typ, 5 s at slow, where the trim stops at once |
 | `shortloop` | whole circuit, 40 input cycles from `vctrl` near the lock point, for bring-up | about 1 minute |
 | `halves` | `pulse_gen`, `delay_line` and `out_driver` in open loop at the short end, the shortest half term by term | under 1 minute |
