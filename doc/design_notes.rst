@@ -336,7 +336,7 @@ Power over the limit
    2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, the detector before this one to 2.70 mW, and the present detector, which keeps an edge that comes during a reset, to 2.88 mW (hand run through ``signoff sim``). ``pfd_epd`` (0.87 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
 
 No lock at 1.6 GHz on a 1.08 V rail with typical transistors
-   The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half leaves about 2 ps of the 1.6 GHz half period. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of eight changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
+   The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half of ``q`` is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of eight changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.
