@@ -99,7 +99,7 @@ Eight changes of the short end were tried for this case on copies of the cells. 
 
 A larger starved device or detector adds as much capacitance to the ramp as it adds current. A line of one timing node must restore its ramp between the two passes, which puts three gate transitions in series with each half. The self-restored line kept them in series and added its launch gate ahead of them (450 ps at slow_hot). Clearing ``q`` straight from ``done`` needs a flag that rises only after the first restore, and ``d3`` comes too late at the short end. With it the 40-cycle loop at typ and 1.6 GHz (``benches/shortloop.sp``, run directly in ngspice) settled at 41.7% against 47.2% for the committed cells. Hiding the restore needs launches taken from the edges of ``q`` with the restore finished before the next launch, or the two-node line of the list above. Neither is built, so the 1.6 GHz rows with typical transistors at 1.08 V and the rail-sag rows stay in ``signoff/pending``.
 
-In hand runs through ``signoff sim`` on the committed cells, the loop at 1.6 GHz with typical transistors at 1.08 V gives a worst cycle of 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock. The rail-sag testbench (``benches/sag.sp``, typ, 1.6 GHz, 25% input) locks at 1.2 V and then loses lock while the rail is at 1.08 V. Its worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps. The loop locks again once the rail is back, from input cycle 215 after the 20 ns sag and from cycle 156 after the 1 ns sag, counted from enable.
+The loop and rail-sag figures of this case are in the README (Results) and ``signoff/pending``.
 
 Loop figures
 ------------
