@@ -64,7 +64,7 @@ Typical transistors at 1.08 V
 
 With typical transistors at 1.08 V the high half of ``q`` at ``vctrl`` = vdd is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The 1.6 GHz lock point would sit at ``vctrl`` near vdd, where the pass barely moves with ``vctrl`` (129 ps/V at vdd against 7600 ps/V at the 0.4 GHz lock point, ``benches/line.sp`` run directly in ngspice) and the up source is left almost no drain voltage, so the loop slips cycles. Its terms at tt, 1.08 V, -20 C are 96 ps of precharge, 55 ps of release, 79 ps of ramp, 60 ps of relaunch and 71 ps of clear, against 48 ps of set. Every term grows by about a quarter from 1.2 V.
 
-Eight changes of the short end were tried for this case on copies of the cells. Each figure is the high half of ``q`` at ``vctrl`` = vdd, 1.6 GHz and 25% input, from direct ngspice runs of the half-path testbench (``benches/halves.sp``, or a copy with the changed ports), with typical models on the schematic:
+Seven changes of the short end were tried for this case on copies of the cells. Each figure is the high half of ``q`` at ``vctrl`` = vdd, 1.6 GHz and 25% input, from direct ngspice runs of the half-path testbench (``benches/halves.sp``, or a copy with the changed ports), with typical models on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ Eight changes of the short end were tried for this case on copies of the cells. 
    * - starved device 6 um and evaluate switch 8 um
      - 317.1
      - 250.3
-   * - end detector pmos 6 um, for a higher threshold
+   * - starved device 4 um and evaluate switch 5 um, with the end detector pmos at 6 um for a higher threshold
      - 306.5
      - 241.3
    * - end detector 2.5 um and 2 um
@@ -90,7 +90,7 @@ Eight changes of the short end were tried for this case on copies of the cells. 
    * - ``launch1`` also ended by the rise of ``q``
      - 323.8
      - 255.4
-   * - line restored from ``done`` itself through a NAND with a launch held by ``q``, and ``q`` cleared from ``done``
+   * - line restored from ``done`` itself through a NAND with a launch held by ``q``, and ``q`` cleared from ``done`` (best of four sizings)
      - 361.0
      - 291.2
    * - ``q`` cleared from ``done`` through a stack with the delayed flag ``d3``
@@ -336,7 +336,7 @@ Power over the limit
    2.66 mW at typ and 1.6 GHz with the first sizes. Resizing ``out_driver`` to a fanout of about 2.5 a stage gave 2.58 mW with a previous draft of the detector, the detector before this one to 2.70 mW, and the present detector, which keeps an edge that comes during a reset, to 2.88 mW (hand run through ``signoff sim``). ``pfd_epd`` (0.87 mW) and ``pulse_gen`` are over their budgets of 0.4 and 0.5 mW, and the row stays in ``signoff/pending``.
 
 No lock at 1.6 GHz on a 1.08 V rail with typical transistors
-   The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half of ``q`` is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of eight changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
+   The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half of ``q`` is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of seven changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.

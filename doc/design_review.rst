@@ -155,5 +155,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 29
      - With typical transistors at 1.08 V the 1.6 GHz loop does not lock, and a locked loop loses lock while the rail sags from 1.2 V.
      - blocks ``duty`` and ``lock`` at 1.6 GHz
-     - None found. Eight changes of the short end missed the speed.
+     - None found. Seven changes of the short end missed the speed.
      - ``duty_low_rail``, ``lock_low_rail`` and ``sag`` rows (CI), open
