@@ -233,27 +233,17 @@ def sag_run(lost=(), low=1.08, frequency=1.6e9, cycles=200, enabled=4, locked_fr
     return {"time": time, **sagged}
 
 
-def test_sag_figures(tmp_path, capsys):
+@pytest.mark.parametrize("lost, worst, lock", [((), 50, 30 - 4), (range(100, 110), 40, 110 - 4)])
+def test_sag_figures(tmp_path, capsys, lost, worst, lock):
     path = tmp_path / "sag.txt"
-    write_wrdata(path, sag_run())
+    write_wrdata(path, sag_run(lost=lost))
 
     assert measure.main(["sag", str(path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["duty_pct"] == pytest.approx([50, 50], abs=1e-3)
     # the rail moves during an edge in the 1 ns ramps, which shifts that edge a little
-    assert found["duty_worst_pct"] == pytest.approx([50], abs=0.01)
-    assert found["lock_cycles"] == [30 - 4]
-
-
-def test_lock_lost_in_sag_reads_over_the_sag(tmp_path, capsys):
-    path = tmp_path / "sag.txt"
-    write_wrdata(path, sag_run(lost=range(100, 110)))
-
-    assert measure.main(["sag", str(path)]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["duty_pct"] == pytest.approx([50, 50], abs=1e-3)
-    assert found["duty_worst_pct"] == pytest.approx([40], abs=0.01)
-    assert found["lock_cycles"] == [110 - 4]
+    assert found["duty_worst_pct"] == pytest.approx([worst], abs=0.01)
+    assert found["lock_cycles"] == [lock]
 
 
 def test_sag_without_sag_prints_failed(tmp_path, capsys):
