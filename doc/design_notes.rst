@@ -235,6 +235,39 @@ Charge pump
 
 The idle current into ``vctrl`` with both switches off is at most 0.63 nA from 0.2 V to vdd, the supply current with ``en`` low is below 1 nA, and a 2.2 ns ``dn`` pulse from ``vctrl`` = vdd ends at 0.87 V at typ, 0.88 V at slow and 0.78 V at fast, above the 0.4 GHz lock points. The lock points of the line table (0.78 and 0.50 V at typ, 0.67 and 0.47 V at fast, 0.61 V at slow and 0.54 V at slow_hot, both 0.4 GHz) lie inside 0.5 to 0.85 V, where the mismatch is within 3.3% at every corner, read between the table's points. At slow_hot the idle current is 8.8 nA and the 2.2 ns ``dn`` pulse ends at 0.90 V. The mismatch at slow, slow_hot and 1.0 V comes from the up source running out of headroom 80 mV below vdd, above any lock point. The settling of the mirrors after enable is not measured by the bench.
 
+Static phase at 0.4 GHz
+-----------------------
+
+At the 0.4 GHz lock points the loop settles with ``fb`` well ahead of ``ref``. The figures below are ``fb`` minus ``ref`` at the detector, averaged over the last cycles of direct ngspice runs of a copy of ``benches/loop.sp`` cut to 100 input cycles at 25% input, on the schematic, with the EPD held in a copy of ``pfd_epd``: -134 ps at typ, -63 ps at slow, -143 ps at slow_hot, -118 ps at fast and -162 ps with typical transistors at 1.08 V and 85 C, against -16 and -19 ps at 1.6 GHz (typ and fast). Only the slow offset lies inside the EPD's arming window: with the committed ``pfd_epd`` the EPD arms there and brings the phase to -10 ps, while at the other four it stays at its mid-range level.
+
+The offset is charge that the switching of the up source moves in each cycle. A deck of ``pfd_epd`` and ``charge_pump`` alone, with ``vctrl`` held at 0.5 V by a source and ``ref`` and ``fb`` from sources at 0.4 GHz (typ, direct ngspice run, not committed), gives a net up charge of 1.77 fC a cycle with ``ref`` and ``fb`` together, which the 11.5 uA of ``dn`` cancels only with ``fb`` 140 ps early. Of it, about 0.4 fC is the up devices conducting between pulses, because the up kill leaves the up source node near 1.06 V, where the 24 um up devices still conduct in weak inversion, and the rest comes during and just after the pulse: the up switches follow ``upb``, whose edges from the detector's second inverter come 90 to 115 ps after those of ``up``, so the up current lasts longer than the ``dn`` current, and ``pbias`` dips by about 10 mV during the pulse, which raises the up current by a quarter at this current density. With ideal, simultaneous switch drives the pump alone still moves 0.63 to 0.99 fC of up charge a cycle at the four corners.
+
+The static phase also hides a difference between the two passes at 0.4 GHz. Pass two is precharged by ``launch2``, a NAND3 whose slow falling edge leaves the ramp about 100 mV below the level of pass one (1.226 against 1.323 V at fast), and at the small ramp current of the 0.4 GHz lock point that makes pass two 116 ps shorter than pass one at fast and 47 ps shorter at typ. With the committed cells and a test current of 0.6 uA drawn from ``vctrl`` in the copy of the loop testbench, which brings the static phase to -19 ps at fast and -20 ps at typ, the duty is 51.70% at fast and 50.13% at typ. So a pump that lets the EPD act at 0.4 GHz raises the fast duty above 51.5% unless the passes are matched too.
+
+Three changes were tried on copies of the cells, each with the EPD active in the same 100-cycle runs (duty at 25% input; the committed cells give 48.71% at typ, 50.38% at fast, 48.99% at slow, 47.92% at slow_hot and 48.10% at 1.08 V and 85 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 0.4 GHz static phase (ps)
+     - 0.4 GHz duty (%)
+     - 1.6 GHz duty, typ and fast (%)
+   * - up switches driven by a local inverter from ``up``
+     - -82 typ, -70 fast, -23 slow, -99 slow_hot, -110 at 1.08 V and 85 C
+     - 49.61, 51.31, 49.31, 48.66, 49.03
+     - 49.66, 50.57
+   * - the same, with the up kill level diode fed with three times its current and the kick dummy at 1.5 um on the local drive
+     - +10, -7, +77, +27, -7, the EPD acting at all but slow
+     - 50.25, 51.81, 49.89, 49.87, 50.15
+     - 50.18, 50.98
+   * - the first change with a 4.5 um pull-down in ``launch2`` and its ``fb`` twin, for a fuller pass-two precharge
+     - -83, -74, -21, -97, -112
+     - 49.55, 52.60, 48.80, 48.48, 48.91
+     - 48.71, 49.69
+
+The first change leaves the EPD unarmed at four of the five lock points and the fast duty 0.19 points inside its limit, and the second breaks the fast limit for the reason above. The stronger ``launch2`` widened the pass difference at fast to 194 ps instead of closing it, and with the second pump the fast run slipped cycles. A stronger pull-up in ``launch1`` and its ``ref`` twin (3 um) only moved every duty with the ``ref`` timing (49.17% at typ and 1.6 GHz) and left the pass difference at 111 ps. None of these is committed, and the ``duty_low_rail_04`` row and the slow_hot 0.4 GHz rows stay in ``signoff/pending``. A fix needs both parts: an up source whose switching charge is small against the 11 to 16 uA that the pump carries at the 0.4 GHz lock points, and a pass-two precharge that ends at the level of pass one.
+
 Mismatch
 --------
 
@@ -337,6 +370,9 @@ Power over the limit
 
 No lock at 1.6 GHz on a 1.08 V rail with typical transistors
    The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half of ``q`` is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of seven changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
+
+Static phase at 0.4 GHz beyond the EPD's window
+   With typical transistors at 1.08 V and 85 C the 0.4 GHz loop settles at 48.10 to 48.14%, and slow_hot at 0.4 GHz at 47.92 to 47.94%, because the up source's switching charge leaves ``fb`` 140 to 160 ps ahead of ``ref``, where the EPD never arms. The ``duty_low_rail_04`` row shows the case. Three changes were tried (Static phase at 0.4 GHz). A pump that lets the EPD act exposes a pass-two precharge shortfall that puts the fast duty at 51.8%, so nothing is committed, and the rows stay in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.

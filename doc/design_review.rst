@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the specification and the plan. Findings 1 to 11 come from that review, 12 to 14 from a second reading of the plan, 15 to 22 and 27 from the review of the first whole-loop circuit, whose runs were read cycle by cycle, 23 to 26 from the review of the revised plan, 28 from loop runs enabled at other phases of ``ckin``, and 29 from loop runs with typical transistors on a low or sagging rail. Each finding was worked as a concrete failing case. The column on coverage names the run that shows the fix. A run that belongs to later work (corners, extraction, control logic) is named as such, and a fix that is not yet shown is said to be open.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the specification and the plan. Findings 1 to 11 come from that review, 12 to 14 from a second reading of the plan, 15 to 22 and 27 from the review of the first whole-loop circuit, whose runs were read cycle by cycle, 23 to 26 from the review of the revised plan, 28 from loop runs enabled at other phases of ``ckin``, 29 from loop runs with typical transistors on a low or sagging rail, and 30 from the 0.4 GHz loop with typical transistors at 1.08 V and 85 C. Each finding was worked as a concrete failing case. The column on coverage names the run that shows the fix. A run that belongs to later work (corners, extraction, control logic) is named as such, and a fix that is not yet shown is said to be open.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - blocks ``duty`` and ``lock`` at 1.6 GHz
      - None found. Seven changes of the short end missed the speed.
      - ``duty_low_rail``, ``lock_low_rail`` and ``sag`` rows (CI), open
+   * - 30
+     - At 0.4 GHz the up source's switching charge leaves ``fb`` 140 to 160 ps early, outside the EPD window: 48.10% at 1.08 V, 85 C.
+     - blocks ``duty``
+     - None committed. Matching the passes is needed too.
+     - ``duty_low_rail_04`` row (CI), open

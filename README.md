@@ -1,6 +1,6 @@
 # emendduty
 
-emendduty is a hard 50% duty-cycle corrector for the half-rate forwarded clock of an SG13G2 optical-link receiver. It takes a clock of 25% to 75% duty at 0.4 to 1.6 GHz and returns 50% duty with its rising edge a fixed delay behind the input rising edge. It is specified for a 1.2 V rail that may sag to 1.08 V, from -20 to 85 C, and uses `sg13_lv` devices only. At 1.6 GHz it does not meet that rail yet: with typical transistors on a 1.08 V rail the loop does not lock, and a locked loop loses lock while the rail sags from 1.2 to 1.08 V.
+emendduty is a hard 50% duty-cycle corrector for the half-rate forwarded clock of an SG13G2 optical-link receiver. It takes a clock of 25% to 75% duty at 0.4 to 1.6 GHz and returns 50% duty with its rising edge a fixed delay behind the input rising edge. It is specified for a 1.2 V rail that may sag to 1.08 V, from -20 to 85 C, and uses `sg13_lv` devices only. It does not meet that rail yet: with typical transistors on a 1.08 V rail the loop does not lock at 1.6 GHz and settles below the duty limit at 0.4 GHz and 85 C, and a locked loop loses lock while the rail sags from 1.2 to 1.08 V at 1.6 GHz.
 
 The input rising edge leaves a request, and the request starts the first pass of one current-starved delay line and sets the output latch. The end of that pass starts the second pass through the same stages and clears the latch. A phase-frequency detector compares the end of the second pass with a replica of the next input rising edge, and a charge pump trims the line until the two meet, so both halves take T/2 whatever the input duty. An error phase detector shifts the reset of the `dn` pump pulse, which moves the static phase error that up/down current mismatch would leave off the rising edge.
 
@@ -32,7 +32,7 @@ The loop locks at the typical and the fast corner at both frequencies, and at sl
 
 At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at 47.84 to 47.94% after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part reads 49.75% over its last 16 cycles but meets the lock criterion only from cycle 166, and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample.
 
-With typical transistors at 1.08 V the shortest high half is 313 ps at -20 C (`benches/halves.sp`, run directly in ngspice) against the 312.5 ps half period, so at 1.6 GHz the loop slips cycles. In hand runs through `signoff sim` on the schematic cells of 923df84, with the same figures in the CI run of 647aca7, the worst cycle is 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock (`duty_low_rail`, `lock_low_rail`). In the sag testbench, locked at 1.2 V at typ and 1.6 GHz, the worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps (`sag_duty_worst`), and lock comes back only once the rail is back, at input cycle 156 and 215 from enable (`sag_lock`). The mean duty over the last 16 cycles at the low rail and after it stays within 49.2 to 49.9% (`sag_duty`). The design notes keep the shortest half term by term, the designs of the short end tried, the loop gain, the block figures and the failures met.
+With typical transistors at 1.08 V the shortest high half is 313 ps at -20 C (`benches/halves.sp`, run directly in ngspice) against the 312.5 ps half period, so at 1.6 GHz the loop slips cycles. In hand runs through `signoff sim` on the schematic cells of 923df84, with the same figures in the CI run of 647aca7, the worst cycle is 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock (`duty_low_rail`, `lock_low_rail`). In the sag testbench, locked at 1.2 V at typ and 1.6 GHz, the worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps (`sag_duty_worst`), and lock comes back only once the rail is back, at input cycle 156 and 215 from enable (`sag_lock`). The mean duty over the last 16 cycles at the low rail and after it stays within 49.2 to 49.9% (`sag_duty`). At 0.4 GHz, with typical transistors at 1.08 V and 85 C, the loop settles at 48.10 to 48.14% against 48.5% (`duty_low_rail_04`, hand run through `signoff sim` on the schematic cells of b32b7fc). At 0.4 GHz at typ, fast and slow_hot and in this case the switching charge of the up source leaves `fb` 118 to 162 ps ahead of `ref`, outside the EPD's arming window, so the EPD does not act there; the same offset sets the slow_hot figure above. The design notes keep the shortest half term by term, the designs of the short end tried, the loop gain, the block figures and the failures met.
 
 ## Set-up
 
@@ -50,7 +50,7 @@ While designing, one testbench runs at one corner with `make sim BENCH=loop CORN
 | Port | Direction | Function |
 |---|---|---|
 | `ckin` | in | clock, 25% to 75% duty, 0.4 to 1.6 GHz |
-| `en` | in | enable, active high, taken by the receiver only while `ckin` is low; low clears the request and the latch, parks `vctrl` at the short-delay end and keeps `ckout` low |
+| `en` | in | enable, active high, taken by the receiver only while `ckin` is low; low clears the request and the latch, parks `vctrl` at the short-delay end and keeps `ckout` low. |
 | `ibias` | in | 20 uA bias current into the pin |
 | `ckout` | out | corrected clock, drives 50 fF and one kit inverter |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
