@@ -50,7 +50,7 @@ While designing, one testbench runs at one corner with `make sim BENCH=loop CORN
 | Port | Direction | Function |
 |---|---|---|
 | `ckin` | in | clock, 25% to 75% duty, 0.4 to 1.6 GHz |
-| `en` | in | enable, active high, taken by the receiver only while `ckin` is low; low clears the request and the latch, parks `vctrl` at the short-delay end and keeps `ckout` low. |
+| `en` | in | enable, active high, taken by the receiver only while `ckin` is low; low clears the request and the latch, parks `vctrl` at the short-delay end and keeps `ckout` low. Hold low until vdd has settled. With `en` high while the supply comes up, `vctrl` starts at the long-delay end and the loop does not start at 1.6 GHz. |
 | `ibias` | in | 20 uA bias current into the pin |
 | `ckout` | out | corrected clock, drives 50 fF and one kit inverter |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
