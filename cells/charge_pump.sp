@@ -30,7 +30,7 @@ xnd nbias nbias ndsource vss sg13_lv_nmos w=0.25u l=0.3u $ unit; nbias carries n
 
 * up kill level
 xpkd pkill pkill vdd vdd sg13_lv_pmos w=0.6u l=0.16u $ diode a threshold below vdd
-xnk pkill nbias ndsource vss sg13_lv_nmos w=0.3u l=0.72u $ tracking current, a kill level deep enough that the up devices stop after the pulse at the 0.4 GHz lock points
+xnk pkill nbias ndsource vss sg13_lv_nmos w=0.15u l=0.72u $ small tracking current
 
 * follower
 xfollow vdd vctrl follow vss sg13_lv_nmos w=2u l=0.13u $ a threshold below vctrl, the floor of the up kill
@@ -39,17 +39,11 @@ xfollowswitch followsource en vss vss sg13_lv_nmos w=0.5u l=0.13u $ off with en 
 
 * up
 * three units against two in the diode, so up is 0.75 of the line current
-xupswitch1 upsource upl vdd vdd sg13_lv_pmos w=6u l=0.13u $ fast recharge of upsource
-xupswitch2 upsource upl vdd vdd sg13_lv_pmos w=6u l=0.13u $ as xupswitch1
+xupswitch1 upsource upb vdd vdd sg13_lv_pmos w=6u l=0.13u $ fast recharge of upsource
+xupswitch2 upsource upb vdd vdd sg13_lv_pmos w=6u l=0.13u $ as xupswitch1
 xup1 vctrl pbias upsource vdd sg13_lv_pmos w=8u l=0.16u $ unit
 xup2 vctrl pbias upsource vdd sg13_lv_pmos w=8u l=0.16u $ unit
 xup3 vctrl pbias upsource vdd sg13_lv_pmos w=8u l=0.16u $ unit
-
-* up switch drive
-* the switches take their own inverter from up, so that their edges follow those of up
-* within one fast gate on both edges; upb from the detector is not used
-xuln upl up vss vss sg13_lv_nmos w=1.5u l=0.13u $ 12 um of switch gates in about 20 ps
-xulp upl up vdd vdd sg13_lv_pmos w=3u l=0.13u $ as xuln, equal rise and fall
 
 * up kill
 * upsource is pulled down for two gates after up falls, toward a level near vctrl,
@@ -76,7 +70,7 @@ xdnkillswitch dnsource dnb dnkill vss sg13_lv_nmos w=4u l=0.13u $ same timing as
 xdnlimit vdd vctrl dnkill vss sg13_lv_nmos w=4u l=1u $ follower from vctrl, the kill level
 
 * kick compensation
-xupdum upl pbias upl vdd sg13_lv_pmos w=1.5u l=0.16u $ gate capacitance from the switch drive, cancels the kick of the up switches on pbias
+xupdum upb pbias upb vdd sg13_lv_pmos w=3u l=0.16u $ gate capacitance from upb, cancels the kick of the up switches on pbias
 
 * park and loop capacitor
 xpark vctrl en vdd vdd sg13_lv_pmos w=2u l=0.13u $ a few ns to vdd on 1 pF

@@ -17,5 +17,4 @@ xdp done ramp vdd vdd sg13_lv_pmos w=4u l=0.13u $ threshold near mid-rail; its g
 xdn done ramp vss vss sg13_lv_nmos w=3u l=0.13u $ done drives both launch gates, the fb twin and one inverter
 xsp run done vdd vdd sg13_lv_pmos w=2u l=0.13u $ eval switch on as the precharge ends
 xsn run done vss vss sg13_lv_nmos w=1u l=0.13u $ eval switch off at the end threshold
-xend ramp done vss vss sg13_lv_nmos w=0.3u l=0.13u $ end feedback: a sharp done edge at the small ramp currents of the 0.4 GHz lock points, so pass two starts as cleanly as pass one
 .ends

@@ -68,14 +68,7 @@ xh5 d4 d5 vdd vss pulse_gen_inv wn=0.3u wp=0.6u
 * done ends each launch as soon as the ramp is restored
 xgo1 reqb hold go1 vdd vss pulse_gen_nor2 wn=1u wp=2u
 xl1 done go1 launch1 vdd vss pulse_gen_nand2 wn=2.5u wp=2u
-* launch2 is released by done or hold, never by q, so that pass two is
-* precharged as fully as pass one; q only enables it
-xl2na launch2 done l2m1 vss sg13_lv_nmos w=3u l=0.13u $ as the NAND3 of the fb twin
-xl2nb l2m1 q l2m2 vss sg13_lv_nmos w=3u l=0.13u $ as xl2na
-xl2nc l2m2 hold vss vss sg13_lv_nmos w=3u l=0.13u $ as xl2na
-xl2pa launch2 done vdd vdd sg13_lv_pmos w=2u l=0.13u $ release as the ramp is restored
-xl2pb launch2 vdd vdd vdd sg13_lv_pmos w=2u l=0.13u $ never on, the drain load of the twin's third input
-xl2pc launch2 hold vdd vdd sg13_lv_pmos w=2u l=0.13u $ release once the flag has followed q
+xl2 done q hold launch2 vdd vss pulse_gen_nand3 wn=3u wp=2u
 xl2i launch2 l2 vdd vss pulse_gen_inv wn=1.5u wp=3u
 
 * output latch, set by the pass-one launch and cleared by the pass-two launch

@@ -244,7 +244,7 @@ The offset is charge that the switching of the up source moves in each cycle. A 
 
 The static phase also hides a difference between the two passes at 0.4 GHz. Pass two is precharged by ``launch2``, a NAND3 whose slow falling edge leaves the ramp about 100 mV below the level of pass one (1.226 against 1.323 V at fast), and at the small ramp current of the 0.4 GHz lock point that makes pass two 116 ps shorter than pass one at fast and 47 ps shorter at typ. With the committed cells and a test current of 0.6 uA drawn from ``vctrl`` in the copy of the loop testbench, which brings the static phase to -19 ps at fast and -20 ps at typ, the duty is 51.70% at fast and 50.13% at typ. So a pump that lets the EPD act at 0.4 GHz raises the fast duty above 51.5% unless the passes are matched too.
 
-Three changes were tried on copies of the cells, each with the EPD active in the same 100-cycle runs (duty at 25% input; the committed cells give 48.71% at typ, 50.38% at fast, 48.99% at slow, 47.92% at slow_hot and 48.10% at 1.08 V and 85 C):
+Four changes were tried on copies of the cells, the first three with the EPD active in the same 100-cycle runs (duty at 25% input; the committed cells give 48.71% at typ, 50.38% at fast, 48.99% at slow, 47.92% at slow_hot and 48.10% at 1.08 V and 85 C):
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +265,16 @@ Three changes were tried on copies of the cells, each with the EPD active in the
      - -83, -74, -21, -97, -112
      - 49.55, 52.60, 48.80, 48.48, 48.91
      - 48.71, 49.69
+   * - the first change, the kill level diode at twice its current and the dummy at 1.5 um on the local drive, ``launch2`` released by ``done`` or the flag and never by ``q``, and a 0.3 um device from ``done`` to the ramp that sharpens the end of each pass (CI run of commit 4d4e13a, whole ``loop`` testbench, both input duties)
+     - -2, -9, +49, +4, -19 with the EPD held, in the 100-cycle runs
+     - 49.42 to 49.45, 49.63 to 49.64, 49.79 to 49.80, 49.24 to 49.30, 49.36 to 49.40
+     - 48.95 to 48.96, 49.52 to 49.55
 
-The first change leaves the EPD unarmed at four of the five lock points and the fast duty 0.19 points inside its limit, and the second breaks the fast limit for the reason above. The stronger ``launch2`` widened the pass difference at fast to 194 ps instead of closing it, and with the second pump the fast run slipped cycles. A stronger pull-up in ``launch1`` and its ``ref`` twin (3 um) only moved every duty with the ``ref`` timing (49.17% at typ and 1.6 GHz) and left the pass difference at 111 ps. None of these is committed, and the ``duty_low_rail_04`` row and the slow_hot 0.4 GHz rows stay in ``signoff/pending``. A fix needs both parts: an up source whose switching charge is small against the 11 to 16 uA that the pump carries at the 0.4 GHz lock points, and a pass-two precharge that ends at the level of pass one.
+The first change leaves the EPD unarmed at four of the five lock points and the fast duty 0.19 points inside its limit, and the second breaks the fast limit for the reason above. The stronger ``launch2`` widened the pass difference at fast to 194 ps instead of closing it, because ``q``, which it clears, then ended it sooner, and with the second pump the fast run slipped cycles. A stronger pull-up in ``launch1`` and its ``ref`` twin (3 um) only moved every duty with the ``ref`` timing (49.17% at typ and 1.6 GHz) and left the pass difference at 111 ps.
+
+The fourth change matched the passes (1100 and 1106 ps at fast, 1027 and 1028 ps at typ, in the 100-cycle runs) and met every duty row at every corner where the loop locks, the enable rows at slow_hot included (49.32 to 49.39%, lock in 17 to 18 cycles), with the ``duty_low_rail_04`` row at 49.36 to 49.40%. It failed in the period step of the loop testbench at 0.4 GHz: the overshoot at fast went from 8.4% to 487% (CI run of 4d4e13a), and to 61% at typ and 90.5% at slow. With the phase near zero, the 5% shorter period brings ``fb`` 123 ps after ``ref``, while pass two is still running, so pass one starts as soon as pass two ends, ``done`` falls about 80 ps after it rose, and ``fb``, which ``done`` ends, is a pulse of about 70 ps. The ``dn`` side's edge latch stops at 0.7 V on it, ``dn`` reaches 0.18 V, and ``up`` stays high for 2.4 ns (direct ngspice run of a copy of ``benches/loop.sp`` cut to 60, 20 and 30 cycles, fast). Before, the static phase of -118 ps kept ``fb`` within 8 ps of ``ref`` through the same step. Two or four inverters on the ``qb`` input of the ``fb`` gate did not widen ``fb``, because ``done`` ends it, and a hold on ``fbb`` reached only 0.78 V on ``fb`` and moved typ at 1.6 GHz to 48.00%. The fourth change also made the high half at ``vctrl`` = vdd 12 ps longer at typ (258 ps) and 16 ps longer at slow_hot (405 ps), because the end feedback is on during the precharge.
+
+None of these is committed, and the ``duty_low_rail_04`` row and the slow_hot 0.4 GHz rows stay in ``signoff/pending``. A fix needs three parts: an up source whose switching charge is small against the 11 to 16 uA that the pump carries at the 0.4 GHz lock points, a pass-two precharge that ends at the level of pass one, and an ``fb`` that stays wide enough for the detector when pass one follows pass two at once.
 
 Mismatch
 --------
@@ -372,7 +380,7 @@ No lock at 1.6 GHz on a 1.08 V rail with typical transistors
    The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half of ``q`` is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of seven changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
 
 Static phase at 0.4 GHz beyond the EPD's window
-   With typical transistors at 1.08 V and 85 C the 0.4 GHz loop settles at 48.10 to 48.14%, and slow_hot at 0.4 GHz at 47.92 to 47.94%, because the up source's switching charge leaves ``fb`` 140 to 160 ps ahead of ``ref``, where the EPD never arms. The ``duty_low_rail_04`` row shows the case. Three changes were tried (Static phase at 0.4 GHz). A pump that lets the EPD act exposes a pass-two precharge shortfall that puts the fast duty at 51.8%, so nothing is committed, and the rows stay in ``signoff/pending``.
+   With typical transistors at 1.08 V and 85 C the 0.4 GHz loop settles at 48.10 to 48.14%, and slow_hot at 0.4 GHz at 47.92 to 47.94%, because the up source's switching charge leaves ``fb`` 140 to 160 ps ahead of ``ref``, where the EPD never arms. The ``duty_low_rail_04`` row shows the case. Four changes were tried (Static phase at 0.4 GHz). A pump that lets the EPD act exposes a pass-two precharge shortfall that puts the fast duty at 51.8%, and with the passes matched too, a 5% shorter period makes ``fb`` a 70 ps pulse that the detector misses (overshoot 487% at fast), so nothing is committed, and the rows stay in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.
