@@ -244,7 +244,7 @@ The offset is charge that the switching of the up source moves in each cycle. A 
 
 The static phase also hides a difference between the two passes at 0.4 GHz. Pass two is precharged by ``launch2``, a NAND3 whose slow falling edge leaves the ramp about 100 mV below the level of pass one (1.226 against 1.323 V at fast), and at the small ramp current of the 0.4 GHz lock point that makes pass two 116 ps shorter than pass one at fast and 47 ps shorter at typ. With the committed cells and a test current of 0.6 uA drawn from ``vctrl`` in the copy of the loop testbench, which brings the static phase to -19 ps at fast and -20 ps at typ, the duty is 51.70% at fast and 50.13% at typ. So a pump that lets the EPD act at 0.4 GHz raises the fast duty above 51.5% unless the passes are matched too.
 
-Four changes were tried on copies of the cells, the first three with the EPD active in the same 100-cycle runs (duty at 25% input; the committed cells give 48.71% at typ, 50.38% at fast, 48.99% at slow, 47.92% at slow_hot and 48.10% at 1.08 V and 85 C):
+Four changes were tried on copies of the cells, the first three with the EPD active in the same 100-cycle runs (duty at 25% input; the committed cells give 48.71% at typ, 50.38% at fast, 49.42% at slow, 47.92% at slow_hot and 48.10% at 1.08 V and 85 C):
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,7 @@ Four changes were tried on copies of the cells, the first three with the EPD act
      - 49.61, 51.31, 49.31, 48.66, 49.03
      - 49.66, 50.57
    * - the same, with the up kill level diode fed with three times its current and the kick dummy at 1.5 um on the local drive
-     - +10, -7, +77, +27, -7, the EPD acting at all but slow
+     - +10, -7, +77, +27, -7 with the EPD active
      - 50.25, 51.81, 49.89, 49.87, 50.15
      - 50.18, 50.98
    * - the first change with a 4.5 um pull-down in ``launch2`` and its ``fb`` twin, for a fuller pass-two precharge
