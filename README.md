@@ -32,7 +32,7 @@ The loop locks at the typical and the fast corner at both frequencies, and at sl
 
 At slow_hot the loop settles at 47.92 to 47.94% at 0.4 GHz, and at 47.84 to 47.94% after the three enables, without meeting the lock criterion. At 1.6 GHz it cannot lock at slow_hot (30.8%), and at slow the 25% part reads 49.75% over its last 16 cycles but meets the lock criterion only from cycle 166, and the 75% part does not lock, because the shortest pass of the line is 360 to 363 ps against the 312 ps half period (`benches/line.sp`). The mismatch testbench therefore cannot trim its half paths at slow and prints 1e6 in every sample.
 
-With typical transistors at 1.08 V the shortest high half is 313 ps at -20 C (`benches/halves.sp`, run directly in ngspice) against the 312.5 ps half period, so at 1.6 GHz the loop slips cycles. In hand runs through `signoff sim` on the schematic cells of 923df84, with the same figures in the CI run of 647aca7, the worst cycle is 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock (`duty_low_rail`, `lock_low_rail`). In the sag testbench, locked at 1.2 V at typ and 1.6 GHz, the worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps (`sag_duty_worst`), and lock comes back only once the rail is back, at input cycle 156 and 215 from enable (`sag_lock`). The mean duty over the last 16 cycles at the low rail and after it stays within 49.2 to 49.9% (`sag_duty`). At 0.4 GHz, with typical transistors at 1.08 V and 85 C, the loop settles at 48.10 to 48.14% against 48.5% (`duty_low_rail_04`, hand run through `signoff sim` on the schematic cells of b32b7fc). At 0.4 GHz at typ, fast and slow_hot and in this case the switching charge of the up source leaves `fb` 118 to 162 ps ahead of `ref`, outside the EPD's arming window, so the EPD does not act there; the same offset sets the slow_hot figure above. The design notes keep the shortest half term by term, the designs of the short end tried, the loop gain, the block figures and the failures met.
+With typical transistors at 1.08 V the shortest high half is 313 ps at -20 C (`benches/halves.sp`, run directly in ngspice) against the 312.5 ps half period, so at 1.6 GHz the loop slips cycles. In hand runs through `signoff sim` on the schematic cells of 923df84, with the same figures in the CI run of 647aca7, the worst cycle is 44.02 to 44.36% at -20 C and 45.44 to 48.18% at 85 C, with no lock (`duty_low_rail`, `lock_low_rail`). In the sag testbench, locked at 1.2 V at typ and 1.6 GHz, the worst cycle from the start of the sag is 31.0% with 1 ns ramps and 32.6% with 20 ns ramps (`sag_duty_worst`), and lock comes back only once the rail is back, at input cycle 156 and 215 from enable (`sag_lock`). The mean duty over the last 16 cycles at the low rail and after it stays within 49.2 to 49.9% (`sag_duty`). At 0.4 GHz, with typical transistors at 1.08 V and 85 C, the loop settles at 48.10 to 48.14% against 48.5% (`duty_low_rail_04`, hand run through `signoff sim` on the schematic cells of b32b7fc). At 0.4 GHz at typ, fast and slow_hot and in this case the switching charge of the up source leaves `fb` 118 to 162 ps ahead of `ref` (direct ngspice runs of a 100-cycle copy of `benches/loop.sp` on the schematic, design notes, Static phase at 0.4 GHz), outside the EPD's arming window, so the EPD does not act there; the same offset sets the slow_hot figure above. The design notes keep the shortest half term by term, the designs of the short end tried, the loop gain, the block figures and the failures met.
 
 ## Set-up
 
