@@ -274,7 +274,29 @@ The first change leaves the EPD unarmed at four of the five lock points and the 
 
 The fourth change matched the passes (1100 and 1106 ps at fast, 1027 and 1028 ps at typ, in the 100-cycle runs) and met every duty row at every corner where the loop locks, the enable rows at slow_hot included (49.32 to 49.39%, lock in 17 to 18 cycles), with the ``duty_low_rail_04`` row at 49.36 to 49.40%. It failed in the period step of the loop testbench at 0.4 GHz: the overshoot at fast went from 8.4% to 487% (CI run of 4d4e13a), and to 61% at typ and 90.5% at slow. With the phase near zero, the 5% shorter period brings ``fb`` 123 ps after ``ref``, while pass two is still running, so pass one starts as soon as pass two ends, ``done`` falls about 80 ps after it rose, and ``fb``, which ``done`` ends, is a pulse of about 70 ps. The ``dn`` side's edge latch stops at 0.7 V on it, ``dn`` reaches 0.18 V, and ``up`` stays high for 2.4 ns (direct ngspice run of a copy of ``benches/loop.sp`` cut to 60, 20 and 30 cycles, fast). Before, the static phase of -118 ps kept ``fb`` within 8 ps of ``ref`` through the same step. Two or four inverters on the ``qb`` input of the ``fb`` gate did not widen ``fb``, because ``done`` ends it, and a hold on ``fbb`` reached only 0.78 V on ``fb`` and moved typ at 1.6 GHz to 48.00%. The fourth change also made the high half at ``vctrl`` = vdd 12 ps longer at typ (258 ps) and 16 ps longer at slow_hot (405 ps), because the end feedback is on during the precharge.
 
-None of these is committed, and the ``duty_low_rail_04`` row and the slow_hot 0.4 GHz rows stay in ``signoff/pending``. A fix needs three parts: an up source whose switching charge is small against the 11 to 16 uA that the pump carries at the 0.4 GHz lock points, a pass-two precharge that ends at the level of pass one, and an ``fb`` that stays wide enough for the detector when pass one follows pass two at once.
+The short ``fb`` after the step comes from ``done``. At fast ``done`` rises over about 170 ps and reaches only 0.95 V, because ``run`` stops the ramp as soon as ``done`` starts to rise, and ``launch1``, whose request is already set, falls while ``done`` is still at 0.7 to 0.8 V and ends it. The three-high ``fb`` gate has not finished by then, so ``fbb`` reaches only 0.36 V and ``fb`` 0.69 V. Three more changes were tried on the cells of the fourth, all in direct ngspice runs of the 60, 20 and 30-cycle copy of ``benches/loop.sp``, with the overshoot read as the ``loop`` figure over the 12 cycles after the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - overshoot after the 0.4 GHz step (%)
+   * - the fourth change as it stands (for comparison)
+     - 486 fast (487 and 61 at typ in the CI run of 4d4e13a); the committed cells give 7.7 at fast in the same runs
+   * - the end feedback at 2 um, in series with two 2 um devices gated by ``launch1`` and ``launch2``, so that it is off while either pass precharges
+     - 80.3 fast, 65.9 typ, 91.2 slow, 57.6 slow_hot, and 4.3 at fast and 1.6 GHz; 90.7 fast with an ``fb`` that also holds itself high for five gates; with that hold and the device ungated, 80.3 fast at 1 um, while at 2 um the precharge cannot lift the ramp and the high half stays at 142 ps
+   * - the gated end feedback and a zero in the loop filter: a ``rhigh`` resistor of 2, 5 or 10 kOhm in series with the 1 pF capacitor, alone or with 100 or 200 fF of ``cap_cmim`` on ``vctrl``
+     - 94.9 fast and 72.5 typ at 2 kOhm; 69.9 to 82.7 fast with the small capacitor; 5 and 10 kOhm alone, and 20 kOhm with 100 fF, make the loop alternate from cycle to cycle
+   * - the gated end feedback and a second starved device of 2 or 4 um that the line switches on while pass one is requested and pass two still runs
+     - 81.3 and 97.9 fast, 47.5 and 95.7 typ; held to pass two by a latch set as ``launch2`` ends and cleared by ``done``, 64.3 fast and 57.6 typ, but the locked duty falls to about 47.3% at fast, because at the lock point the request comes while ``done`` is still rising, over about 400 ps at fast, so the boost acts in every cycle
+
+With the gated end feedback the detector catches every ``fb``: in the first cycle after the step ``up`` lasts 353 ps at fast, against 2.4 ns with the fourth change. The overshoot that remains comes from the loop, not the detector. With the phase near zero the 5% shorter period leaves ``fb`` about 125 ps late, and the line serves the passes in turn, so pass one starts only when pass two has ended and the next ``fb`` is late by the lateness carried plus what the line is too long. With p the lateness of ``fb`` and D a pass,
+
+   p(n+1) = max(p(n), 0) + 2 D(n) - T,    2 D(n+1) = 2 D(n) - k p(n+1),
+
+which, while ``fb`` is late, are two integrations in a row with nothing to damp them. To work off the lateness carried, 2D - T has to swing past zero by about as much as the step. A discrete-time sketch of these two equations (a Python script outside the project, not its model) gives 100 to 104% at every k from 0.05 to 0.42 without a proportional path. With a proportional term on D of gain g that lasts one cycle it gives at best 27% at k = 0.28 and 37% at k = 0.42, the loop gains of the 0.4 GHz lock points at typ and fast (Loop gain), and below 20% only with k at 0.2 or less and g = 0.8 (20% at k = 0.2, 12% at k = 0.1); from g = 1, and at k = 0.42 from g = 0.8, a step that leaves ``fb`` early makes the sketch ring or diverge. The circuit agrees: with the gated end feedback and the loop capacitor at 2 pF or at 0.5 pF, which halves or doubles k, the overshoot at fast is 74.7% and 89.3%. The sketch leaves out that a pass one launched as soon as pass two ends is 44 to 57 ps shorter than one launched from a settled ramp (fast, gated end feedback). The committed cells meet the ``stability`` row at fast only because their static phase of -118 ps takes up all but 7 ps of the 125 ps step. At slow, the one 0.4 GHz lock point where the committed EPD acts and holds the phase at -10 ps, they give 58.5% (CI run of 4cbdf67).
+
+None of these is committed, and the ``duty_low_rail_04`` row and the slow_hot 0.4 GHz rows stay in ``signoff/pending``. A cell change that lets the EPD bring the 0.4 GHz static phase to zero, which the second and the fourth changes do, breaks the ``stability`` row at 0.4 GHz at fast, where it is met now, unless at 0.4 GHz either pass one need not wait for pass two, or the loop gain is well below the 0.08 to 0.5 that the plan sets at the lock points and a proportional path is added.
 
 Mismatch
 --------
@@ -380,7 +402,7 @@ No lock at 1.6 GHz on a 1.08 V rail with typical transistors
    The corners put 1.08 V only with ss transistors, so no run had typical transistors at the bottom of the supply range or a sagging rail. There the shortest high half of ``q`` is 313 ps at -20 C, against the 312.5 ps half period at 1.6 GHz. The ``duty_low_rail``, ``lock_low_rail``, ``edge_skew_low_rail`` and ``sag`` rows now show the case. None of seven changes to the short end fixed it (Typical transistors at 1.08 V), and the rows stay in ``signoff/pending``.
 
 Static phase at 0.4 GHz beyond the EPD's window
-   With typical transistors at 1.08 V and 85 C the 0.4 GHz loop settles at 48.10 to 48.14%, and slow_hot at 0.4 GHz at 47.92 to 47.94%, because the up source's switching charge leaves ``fb`` 140 to 160 ps ahead of ``ref``, where the EPD never arms. The ``duty_low_rail_04`` row shows the case. Four changes were tried (Static phase at 0.4 GHz). A pump that lets the EPD act exposes a pass-two precharge shortfall that puts the fast duty at 51.8%, and with the passes matched too, a 5% shorter period makes ``fb`` a 70 ps pulse that the detector misses (overshoot 487% at fast), so nothing is committed, and the rows stay in ``signoff/pending``.
+   With typical transistors at 1.08 V and 85 C the 0.4 GHz loop settles at 48.10 to 48.14%, and slow_hot at 0.4 GHz at 47.92 to 47.94%, because the up source's switching charge leaves ``fb`` 140 to 160 ps ahead of ``ref``, where the EPD never arms. The ``duty_low_rail_04`` row shows the case. Seven changes were tried (Static phase at 0.4 GHz). A pump that lets the EPD act exposes a pass-two precharge shortfall that puts the fast duty at 51.8%, and with the passes matched too, a 5% shorter period makes ``fb`` a 70 ps pulse that the detector misses (overshoot 487% at fast). An end feedback that is off during the precharges lets the detector catch it, but the overshoot stays at 80% at fast, because with the phase at zero the late ``fb`` delays the next pass and the lateness is carried from cycle to cycle. Neither a zero in the loop filter nor a faster pass two while pass one waits brought it below 64%. Nothing is committed, and the rows stay in ``signoff/pending``.
 
 Detector reset out of reach with these loads
    A bare edge-triggered detector with the specified output loads and no EPD resets in 141 ps at typ and 208 to 225 ps at slow_hot, because each reset stage runs at a fanout of 2 to 4. No fix is found yet. The 110 and 180 ps budgets with an EPD delay inside need fewer or lighter stages.

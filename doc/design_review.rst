@@ -158,7 +158,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - None found. Seven changes of the short end missed the speed.
      - ``duty_low_rail``, ``lock_low_rail`` and ``sag`` rows (CI), open
    * - 30
-     - At 0.4 GHz up-source switching charge leaves ``fb`` 140 to 160 ps early, outside the EPD window: 48.10% at 1.08 V, 85 C.
+     - Up-source switching charge: ``fb`` 140-160 ps early at 0.4 GHz, outside the EPD window; 48.10% at 1.08 V, 85 C.
      - blocks ``duty``
-     - None committed: passes and short ``fb`` need fixes too.
+     - None committed: at zero phase the step's late ``fb`` delays pass one (80% overshoot).
      - ``duty_low_rail_04`` row (CI), open
