@@ -282,7 +282,7 @@ The short ``fb`` after the step comes from ``done``. At fast ``done`` rises over
    * - Change
      - overshoot after the 0.4 GHz step (%)
    * - the fourth change as it stands (for comparison)
-     - 486 fast (487 and 61 at typ in the CI run of 4d4e13a); the committed cells give 7.7 at fast in the same runs
+     - 486 fast (487 at fast and 61 at typ in the CI run of 4d4e13a); the committed cells give 7.7 at fast in the same runs
    * - the end feedback at 2 um, in series with two 2 um devices gated by ``launch1`` and ``launch2``, so that it is off while either pass precharges
      - 80.3 fast, 65.9 typ, 91.2 slow, 57.6 slow_hot, and 4.3 at fast and 1.6 GHz; 90.7 fast with an ``fb`` that also holds itself high for five gates; with that hold and the device ungated, 80.3 fast at 1 um, while at 2 um the precharge cannot lift the ramp and the high half stays at 142 ps
    * - the gated end feedback and a zero in the loop filter: a ``rhigh`` resistor of 2, 5 or 10 kOhm in series with the 1 pF capacitor, alone or with 100 or 200 fF of ``cap_cmim`` on ``vctrl``
